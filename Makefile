@@ -4,10 +4,22 @@ CONFIG := signoff/hoardcount.toml
 SWEEPS := sweeps/hoardcount_sweeps.toml
 LOGIC_BUILD := build/logic
 LOGIC_SOURCES := logic/hc_ctrl_cosim.sv logic/hc_ctrl.sv
+VENV := build/venv
 
-.PHONY: all logic test unit signoff count trip levels device clean
+# the benches run python3 from PATH, so every target sees the venv first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: logic
+.PHONY: all venv logic test unit signoff count trip levels device clean
+
+all: venv logic
+
+# measurement package and its test runner, in a venv of the clone
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
 
 # logic for ngspice d_cosim
 logic: $(LOGIC_BUILD)/hc_ctrl_cosim.vvp
@@ -17,31 +29,31 @@ $(LOGIC_BUILD)/hc_ctrl_cosim.vvp: $(LOGIC_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s hc_ctrl_cosim -o $@ $(LOGIC_SOURCES)
 
 # measurement package tests, then the whole sign-off run
-test: logic unit signoff
+test: venv logic unit signoff
 
-unit:
+unit: venv logic
 	python3 -m pytest -q tests
 
-signoff: logic
+signoff: venv logic
 	$(SIGNOFF) run $(CONFIG)
 
 # the channel at typical, with its logic, and what it counted
-count: logic
+count: venv logic
 	$(SIGNOFF) sim $(CONFIG) count --corner tt
 
 # comparator trip points over the threshold range, codes 0, 4 and 7
-trip:
+trip: venv
 	$(SIGNOFF) sim $(SWEEPS) trip --corner tt
 	$(SIGNOFF) sim $(SWEEPS) trip --corner slow_cold
 	$(SIGNOFF) sim $(SWEEPS) trip --corner fast_hot
 
 # level plan and device figures behind the sizing (doc/levels.md, doc/device.md)
-levels:
+levels: venv
 	$(SIGNOFF) sim $(SWEEPS) levels --corner tt
 	$(SIGNOFF) sim $(SWEEPS) levels --corner slow_cold
 	$(SIGNOFF) sim $(SWEEPS) levels --corner fast_hot
 
-device:
+device: venv
 	$(SIGNOFF) sim $(SWEEPS) device --corner tt
 	$(SIGNOFF) sim $(SWEEPS) device --corner slow_cold
 	$(SIGNOFF) sim $(SWEEPS) device --corner fast_hot
