@@ -55,14 +55,18 @@ xmo_hld IHLD pg VDD VDD sg13_lv_pmos w=2u l=2u           ; 1 uA copy of the refe
 
 * bias-good detector, each reference against a fraction of the other
 xmk1p bk1 pb VDD VDD sg13_lv_pmos w=4u l=1u             ; 5 uA from IBIAS
-xmk1n1 bk1 ng VSS VSS sg13_lv_nmos w=10u l=1u           ; two reference units, about 2 uA
-xmk1n2 bk1 ng VSS VSS sg13_lv_nmos w=10u l=1u            ; second reference unit
-xmk2p1 bk2 pg VDD VDD sg13_lv_pmos w=2u l=2u            ; three reference units, about 3 uA
+xmk1n1 bk1 ng VSS VSS sg13_lv_nmos w=10u l=1u           ; one reference unit, 0.7 to 1.7 uA, at least 2.5 times under the IBIAS copy
+xmk2p1 bk2 pg VDD VDD sg13_lv_pmos w=2u l=2u            ; three reference units, at least 2.2 times over the IBIAS quarter
 xmk2p2 bk2 pg VDD VDD sg13_lv_pmos w=2u l=2u             ; second reference unit
 xmk2p3 bk2 pg VDD VDD sg13_lv_pmos w=2u l=2u             ; third reference unit
 xmk2n bk2 nb VSS VSS sg13_lv_nmos w=1u l=1u             ; a quarter of IBIAS
-xmk1l bk1 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u        ; leaks both nodes low when nothing flows
-xmk2l bk2 VDD VSS VSS sg13_lv_nmos w=0.15u l=20u         ; as xmk1l
+* Both nodes need a pull-down for the case where neither current flows. It is a copy of the off
+* leakage of a PMOS (pA when cold, under 0.1 uA at ff 105 C), so it never competes with the
+* compared currents, unlike a long device with its gate at VDD, which carried 1 to 2 uA when cold.
+xmkl lk VDD VDD VDD sg13_lv_pmos w=4u l=0.13u           ; off, its leakage is the reference
+xmkd lk lk VSS VSS sg13_lv_nmos w=1u l=1u               ; diode of the leakage mirror
+xmk1l bk1 lk VSS VSS sg13_lv_nmos w=1u l=1u             ; leakage copy on bk1
+xmk2l bk2 lk VSS VSS sg13_lv_nmos w=1u l=1u              ; leakage copy on bk2
 
 * and of both with EN
 xmg_p1 okb bk1 VDD VDD sg13_lv_pmos w=1u l=0.13u         ; minimum gate
