@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "logic" / "hc_ctrl_cosim.vvp"
 BLOCKS = ["hc_bias", "hc_csa", "hc_cr", "hc_rc", "hc_rc_out", "hc_holder", "hc_comparator"]
 COUNT_BITS = 16
+# hc_ctrl status bits, msb first as the wrapper's output vector carries them
+STATUS_BITS = ("no_bias", "timed_out")
 
 
 class BenchError(Exception):
@@ -45,9 +47,10 @@ def logic_lines(clock_start=0.0):
     """hc_ctrl in d_cosim, from the .vvp that make logic builds, with a 20 MHz bench clock from clock_start on."""
     if not VVP.exists():
         raise BenchError(f"{VVP} is missing, run make logic first")
-    bits = range(COUNT_BITS - 1, -1, -1)
-    digital = " ".join(["d_fast", "d_prst", "d_ready"] + [f"d_count{k}" for k in bits])
-    analog = " ".join(["fast", "prst", "ready"] + [f"count{k}" for k in bits])
+    status = [f"status{k}" for k in range(len(STATUS_BITS) - 1, -1, -1)]
+    outputs = status + ["fast", "prst", "ready"] + [f"count{k}" for k in range(COUNT_BITS - 1, -1, -1)]
+    digital = " ".join(f"d_{name}" for name in outputs)
+    analog = " ".join(outputs)
     return f"""
 actrl_in [clk rst_n en biasok quiet hitl hith]
 + [d_clk d_rst_n d_en d_biasok d_quiet d_hitl d_hith] hc_ctrl_in
@@ -141,6 +144,15 @@ def count_value(table, index=-1):
         if table[f"v(count{bit})"][index] > half:
             value += 1 << bit
     return value
+
+
+def status_flags(table, index=-1):
+    """hc_ctrl's status bits by name, from a table that holds v(status0) and v(status1)."""
+    half = table["v(vdd)"][index] / 2
+    flags = {}
+    for bit, name in enumerate(reversed(STATUS_BITS)):
+        flags[name] = bool(table[f"v(status{bit})"][index] > half)
+    return flags
 
 
 def main(body):

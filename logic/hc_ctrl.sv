@@ -11,14 +11,30 @@ module hc_ctrl (
   output logic        fast,
   output logic        prst,
   output logic        ready,
+  output logic [1:0]  status,
   output logic [15:0] count
 );
 
   // sequence timing in 50 ns clock cycles
-  localparam logic [7:0] PRST_CYCLES   = 8'd16;
-  localparam logic [7:0] SETTLE_CYCLES = 8'd140;
-  localparam logic [5:0] QUIET_CYCLES  = 6'd40;
-  localparam logic [4:0] READY_CYCLES  = 5'd20;
+  localparam logic [8:0] PRST_CYCLES     = 9'd16;
+  localparam logic [8:0] SETTLE_CYCLES   = 9'd140;
+  localparam logic [5:0] QUIET_CYCLES    = 6'd40;
+  localparam logic [4:0] READY_CYCLES    = 5'd20;
+
+  // The hand-back comes 140 cycles after go when quiet has held by then, and
+  // each hit late in settling delays it by a few us. The time-out allows for
+  // several such hits and still flags a stuck channel.
+  localparam logic [8:0] TIMEOUT_CYCLES  = 9'd400;
+
+  // A hit up to 250 ns before the hand-back leaves the quiet window within
+  // about half the shaper's peaking time, and the synchroniser adds two
+  // cycles, so a quiet drop seen within 0.5 us of the hand-back is taken as
+  // such a hit. Later drops come from hits that the slow loop handles.
+  localparam logic [4:0] TAKEBACK_CYCLES = 5'd10;
+
+  // biasok comes about 0.3 us after en, so 4 us is ample even for a slow
+  // reference start-up
+  localparam logic [6:0] BIAS_CYCLES     = 7'd80;
 
   // synchronisers
   logic [1:0] en_sync;
@@ -27,18 +43,30 @@ module hc_ctrl (
   logic [1:0] hitl_sync;
   logic [1:0] low_sync;
   logic [1:0] high_sync;
+  logic       enabled;
+  logic       biased;
   logic       go;
   logic       quiet_synced;
 
   // wake-up sequence
-  logic [7:0] wake_timer;
-  logic [7:0] wake_next;
+  logic [8:0] wake_timer;
+  logic [8:0] wake_next;
   logic [5:0] quiet_timer;
   logic [5:0] quiet_next;
   logic [4:0] ready_timer;
   logic [4:0] ready_next;
+  logic [6:0] bias_timer;
+  logic [6:0] bias_next;
+  logic       settled;
+  logic       expired;
   logic       fast_next;
   logic       ready_out_next;
+
+  // status
+  logic       timed_out;
+  logic       timed_out_next;
+  logic       no_bias;
+  logic       no_bias_next;
 
   // hit capture and decision
   logic       low_captured;
@@ -48,8 +76,11 @@ module hc_ctrl (
   logic       ended;
   logic       clear_next;
 
-  assign go           = en_sync[1] & biasok_sync[1];
+  assign enabled      = en_sync[1];
+  assign biased       = biasok_sync[1];
+  assign go           = enabled & biased;
   assign quiet_synced = quiet_sync[1];
+  assign status       = {no_bias, timed_out};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -70,9 +101,9 @@ module hc_ctrl (
   // exactly its cycle count after the event that starts its timer.
   always_comb begin
     if (!go)
-      wake_next = 8'd0;
-    else if (wake_timer < SETTLE_CYCLES)
-      wake_next = wake_timer + 8'd1;
+      wake_next = 9'd0;
+    else if (wake_timer < TIMEOUT_CYCLES)
+      wake_next = wake_timer + 9'd1;
     else
       wake_next = wake_timer;
 
@@ -90,30 +121,54 @@ module hc_ctrl (
     else
       ready_next = ready_timer;
 
-    // There is no time-out, so fast stays high until quiet has held.
+    if (!enabled || biased)
+      bias_next = 7'd0;
+    else if (bias_timer < BIAS_CYCLES)
+      bias_next = bias_timer + 7'd1;
+    else
+      bias_next = bias_timer;
+
+    settled = wake_next >= SETTLE_CYCLES && quiet_next >= QUIET_CYCLES;
+    expired = wake_next >= TIMEOUT_CYCLES;
+
+    // hand-back, time-out and take-back
+    // The take-back is refused once the time-out has passed, because a
+    // hand-back forced with quiet low would otherwise be taken back at once.
     if (!go)
       fast_next = 1'b1;
+    else if (fast)
+      fast_next = ~settled & ~expired;
     else
-      fast_next = fast & ~(wake_next >= SETTLE_CYCLES && quiet_next >= QUIET_CYCLES);
+      fast_next = ~quiet_synced & ~expired & (ready_timer < TAKEBACK_CYCLES);
 
     ready_out_next = go & (ready_next >= READY_CYCLES);
+
+    // status flags, held until en falls
+    timed_out_next = enabled & (timed_out | (go & fast & expired & ~settled));
+    no_bias_next   = enabled & (no_bias | (bias_next >= BIAS_CYCLES));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      wake_timer  <= 8'd0;
+      wake_timer  <= 9'd0;
       quiet_timer <= 6'd0;
       ready_timer <= 5'd0;
+      bias_timer  <= 7'd0;
       prst        <= 1'b1;
       fast        <= 1'b1;
       ready       <= 1'b0;
+      timed_out   <= 1'b0;
+      no_bias     <= 1'b0;
     end else begin
       wake_timer  <= wake_next;
       quiet_timer <= quiet_next;
       ready_timer <= ready_next;
+      bias_timer  <= bias_next;
       prst        <= ~(go && wake_next >= PRST_CYCLES);
       fast        <= fast_next;
       ready       <= ready_out_next;
+      timed_out   <= timed_out_next;
+      no_bias     <= no_bias_next;
     end
   end
 

@@ -3,7 +3,7 @@
 // d_cosim maps the first node of each bridge list to the vector's msb
 module hc_ctrl_cosim (
   input  wire [6:0]  d_in,
-  output wire [18:0] d_out
+  output wire [20:0] d_out
 );
 
   hc_ctrl core (
@@ -14,6 +14,7 @@ module hc_ctrl_cosim (
     .quiet  (d_in[2]),
     .hitl   (d_in[1]),
     .hith   (d_in[0]),
+    .status (d_out[20:19]),
     .fast   (d_out[18]),
     .prst   (d_out[17]),
     .ready  (d_out[16]),

@@ -1,0 +1,99 @@
+hc_ctrl in d_cosim, quiet never holds and the wake-up times out
+.param vdd=1.2
+
+vdd vdd 0 {vdd}
+
+* stimulus, edges kept 20 ns clear of the clock's
+vclk clk 0 pulse(0 {vdd} 0 2n 2n 23n 50n)
+vrst rst_n 0 pwl(0 0 0.42u 0 0.422u {vdd})
+ven en 0 pwl(0 0 1.02u 0 1.022u {vdd} 26.52u {vdd} 26.522u 0)
+vbiasok biasok 0 pwl(0 0 1.32u 0 1.322u {vdd})
+vquiet quiet 0 0
+
+* hits: window before ready, window, both thresholds, window
+vhitl hitl 0 pwl(0 0
++ 21.62u 0 21.622u {vdd} 22.02u {vdd} 22.022u 0
++ 23.02u 0 23.022u {vdd} 23.52u {vdd} 23.522u 0
++ 24.02u 0 24.022u {vdd} 24.52u {vdd} 24.522u 0
++ 25.02u 0 25.022u {vdd} 25.32u {vdd} 25.322u 0)
+vhith hith 0 pwl(0 0 24.22u 0 24.222u {vdd} 24.32u {vdd} 24.322u 0)
+
+* hc_ctrl
+actrl_in [clk rst_n en biasok quiet hitl hith]
++ [d_clk d_rst_n d_en d_biasok d_quiet d_hitl d_hith] hc_ctrl_in
+actrl [d_clk d_rst_n d_en d_biasok d_quiet d_hitl d_hith]
++ [d_status1 d_status0 d_fast d_prst d_ready d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9
++ d_count8 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0] hc_ctrl_cosim
+actrl_out [d_status1 d_status0 d_fast d_prst d_ready d_count15 d_count14 d_count13 d_count12 d_count11 d_count10
++ d_count9 d_count8 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
++ [status1 status0 fast prst ready count15 count14 count13 count12 count11 count10 count9 count8
++ count7 count6 count5 count4 count3 count2 count1 count0] hc_ctrl_out
+.model hc_ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model hc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["build/logic/hc_ctrl_cosim.vvp"] delay=1n
+.model hc_ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+
+.control
+set num_threads=1
+setcs ROOT = .
+cd $ROOT
+
+tran 1n 27u
+
+let clk_level = v(clk)/v(vdd)
+let en_level = v(en)/v(vdd)
+let biasok_level = v(biasok)/v(vdd)
+let fast_level = v(fast)/v(vdd)
+let prst_level = v(prst)/v(vdd)
+let ready_level = v(ready)/v(vdd)
+let timed_out_level = v(status0)/v(vdd)
+let no_bias_level = v(status1)/v(vdd)
+let half = v(vdd)/2
+let count_value = (v(count0) gt half) + 2*(v(count1) gt half) + 4*(v(count2) gt half)
++ + 8*(v(count3) gt half) + 16*(v(count4) gt half) + 32*(v(count5) gt half)
++ + 64*(v(count6) gt half) + 128*(v(count7) gt half) + 256*(v(count8) gt half)
++ + 512*(v(count9) gt half) + 1024*(v(count10) gt half) + 2048*(v(count11) gt half)
++ + 4096*(v(count12) gt half) + 8192*(v(count13) gt half) + 16384*(v(count14) gt half)
++ + 32768*(v(count15) gt half)
+
+* a failed measure keeps the old value, so each starts from -1
+let biasok_rise = -1
+let go_edge = -1
+let prst_fall = -1
+let fast_fall = -1
+let timed_out_rise = -1
+let ready_rise = -1
+let no_bias_max = -1
+let count = -1
+let en_fall = -1
+let off_edge = -1
+let timed_out_off = -1
+let fast_off = -1
+
+* inputs and the clock edges that take them in
+meas tran biasok_rise when biasok_level=0.5 rise=1
+meas tran go_edge when clk_level=0.5 rise=2 td=$&biasok_rise
+meas tran en_fall when en_level=0.5 fall=1
+meas tran off_edge when clk_level=0.5 rise=2 td=$&en_fall
+
+* outputs
+meas tran prst_fall when prst_level=0.5 fall=1 td=0.5u
+meas tran fast_fall when fast_level=0.5 fall=1 td=0.5u
+meas tran timed_out_rise when timed_out_level=0.5 rise=1 td=0.5u
+meas tran ready_rise when ready_level=0.5 rise=1 td=0.5u
+meas tran no_bias_max max no_bias_level from=0.5u to=27u
+meas tran count find count_value at=26.4u
+meas tran timed_out_off when timed_out_level=0.5 fall=1 td=$&en_fall
+meas tran fast_off when fast_level=0.5 rise=1 td=$&en_fall
+
+echo "go_edge = $&go_edge"
+echo "off_edge = $&off_edge"
+echo "prst_fall = $&prst_fall"
+echo "fast_fall = $&fast_fall"
+echo "timed_out_rise = $&timed_out_rise"
+echo "ready_rise = $&ready_rise"
+echo "no_bias_max = $&no_bias_max"
+echo "count = $&count"
+echo "timed_out_off = $&timed_out_off"
+echo "fast_off = $&fast_off"
+.endc
+.end

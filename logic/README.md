@@ -1,6 +1,6 @@
 # hc_ctrl
 
-hc_ctrl is the control logic of the channel. It runs the wake-up sequence from the 20 MHz clock, sets the baseline holder's mode (FAST) and the preamplifier reset (PRST), and counts window hits in a 16-bit saturating counter once READY is asserted. It is synthesisable SystemVerilog in `hc_ctrl.sv`. In the channel simulations it runs in Icarus Verilog inside ngspice's d_cosim code model, through the wrapper `hc_ctrl_cosim.sv`.
+hc_ctrl is the control logic of the channel. It runs the wake-up sequence from the 20 MHz clock, sets the baseline holder's mode (FAST) and the preamplifier reset (PRST), reports a wake-up that timed out or a bias that never came, and counts window hits in a 16-bit saturating counter once READY is asserted. It is synthesisable SystemVerilog in `hc_ctrl.sv`. In the channel simulations it runs in Icarus Verilog inside ngspice's d_cosim code model, through the wrapper `hc_ctrl_cosim.sv`.
 
 ## Ports
 
@@ -16,27 +16,44 @@ hc_ctrl is the control logic of the channel. It runs the wake-up sequence from t
 | fast | out | 1 | holder settling mode, 1 = fast |
 | prst | out | 1 | preamplifier reset, 1 = reset |
 | ready | out | 1 | wake-up is complete and window hits are counted |
+| status | out | 2 | wake-up status, see below |
 | count | out | 16 | window hits, saturating at 65535 |
 
 Every output is a flop clocked on the rising edge of clk. The counter keeps its value through power-down and is cleared only by rst_n.
 
+| status bit | name | set when | cleared |
+|---|---|---|---|
+| status[0] | timed_out | fast falls on the time-out, with quiet not held | when the synchronised en falls, and by rst_n |
+| status[1] | no_bias | the synchronised en has been 1 for 80 cycles (4 us) with the synchronised biasok at 0 | when the synchronised en falls, and by rst_n |
+
+A status bit stays set while en stays high, even after the condition has gone, so a supervisor that reads it late still sees it.
+
 ## Wake-up sequence
 
-The sequence runs from go, the AND of the synchronised en and biasok. While go is low (and while rst_n is low) prst and fast are 1, ready is 0, the sequence timers are cleared and the hit capture flops are held cleared. go rises one to two clock cycles after the later of the en and biasok edges.
+The sequence runs from go, the AND of the synchronised en and biasok. While go is low (and while rst_n is low) prst and fast are 1, ready is 0, the sequence timers are cleared and the hit capture flops are held cleared. go rises on the second clock edge after the later of the en and biasok edges.
 
 | event | condition | localparam |
 |---|---|---|
 | prst falls | 16 cycles (0.8 us) after go rises | PRST_CYCLES |
-| fast falls | at least 140 cycles (7.0 us) after go rises, and the synchronised quiet has been 1 for 40 consecutive cycles (2 us) | SETTLE_CYCLES, QUIET_CYCLES |
+| fast falls (hand-back) | at least 140 cycles (7.0 us) after go rises, and the synchronised quiet has been 1 for 40 consecutive cycles (2 us) | SETTLE_CYCLES, QUIET_CYCLES |
+| fast falls (time-out) | 400 cycles (20 us) after go rises, if quiet has not held by then; timed_out is set on the same edge | TIMEOUT_CYCLES |
+| fast rises (take-back) | the synchronised quiet is 0 on one of the first 10 clock edges (0.5 us) after fast fell, and the time-out has not been reached | TAKEBACK_CYCLES |
 | ready rises | 20 cycles (1 us) after fast falls | READY_CYCLES |
+| no_bias is set | 80 cycles (4 us) after the synchronised en rises, if the synchronised biasok is still 0 | BIAS_CYCLES |
 
-There is no time-out. If quiet never holds for 2 us, fast stays 1 and ready stays 0. Once fast has fallen it stays low until go falls, whatever quiet does.
+When quiet holds from early in settling, fast falls on the 140th cycle after go. A hit during settling restarts the 2 us hold and delays the hand-back.
+
+The time-out hands back whatever quiet does, so that the channel counts rather than stays dead, and timed_out tells the reader that the baseline was not seen to settle. It sits at 400 cycles, close to three times the earliest hand-back, to leave room for several hits during settling. Once the time-out has been reached there is no take-back, because quiet is likely to be low at that point and the hand-back would be taken back at once.
+
+The take-back covers a hit that arrives within about 250 ns before the hand-back. Settling mode has integrated part of it onto the holder capacitor, which by the hand calculation in the design review of the channel plan is about 17 mV at AOUT for 5 fC and takes the slow loop some 13 us to remove. Such a hit takes AOUT out of the quiet window within about half the shaper's peaking time (519 ns at tt, hoardcount channel architecture, section Blocks), and the synchronisers add two cycles, so its quiet drop is seen within about 0.5 us of the hand-back. hc_ctrl then raises fast again, the quiet hold starts over and the next hand-back follows 40 cycles after the synchronised quiet returns, or on the time-out. A quiet drop later than the window comes from a hit after the hand-back, which the slow loop handles, and ready rises 20 cycles after fast fell as usual. A take-back can repeat after each hand-back.
+
+Without biasok, go never rises, so prst and fast stay 1 and ready stays 0. If biasok comes after no_bias has been set, the sequence runs from that moment and no_bias stays set until en falls. A biasok that falls while en is high drops go and returns the sequence to its start, and it sets no_bias if it stays low for 4 us.
 
 Reset takes effect on the falling edge of rst_n, or at the first rising clock edge while rst_n is low. A simulation that starts with rst_n already at 0 therefore sees unknown outputs until the first clock edge.
 
 ## Window counting
 
-A window hit is a hitl pulse during which hith never rose. hitl and hith each clock their own capture flop (D = 1), so a pulse shorter than one clock period is still seen. The capture flops are cleared asynchronously from a flop in the clock domain. They are held cleared while ready is 0, so a pulse whose hitl rose before ready never counts.
+A window hit is a hitl pulse during which hith never rose. hitl and hith each clock their own capture flop (D = 1), so a pulse shorter than one clock period is still seen. The capture flops are cleared asynchronously from a flop in the clock domain. They are held cleared while ready is 0, so a pulse whose hitl rose before ready never counts. This holds after a time-out and during a take-back as well.
 
 The captured flags and hitl itself are synchronised by two flops each. A captured flag arms the decision. The pulse is taken as ended on a hitl sample taken at least one cycle after the flag was sampled, and the decision is made one cycle later, so that a hith that rose just before hitl fell has been synchronised by then. The counter increments if hitl was captured and hith was not, and both capture flops are then cleared. A hith captured during a pulse whose hitl rose before ready is discarded in the same way when that pulse ends.
 
@@ -51,29 +68,29 @@ The captured flags and hitl itself are synchronised by two flops each. A capture
 
 | bit | signal | | bit | signal |
 |---|---|---|---|---|
-| d_in[6] | clk | | d_out[18] | fast |
-| d_in[5] | rst_n | | d_out[17] | prst |
-| d_in[4] | en | | d_out[16] | ready |
-| d_in[3] | biasok | | d_out[15:0] | count[15:0] |
-| d_in[2] | quiet | | | |
-| d_in[1] | hitl | | | |
+| d_in[6] | clk | | d_out[20] | status[1] (no_bias) |
+| d_in[5] | rst_n | | d_out[19] | status[0] (timed_out) |
+| d_in[4] | en | | d_out[18] | fast |
+| d_in[3] | biasok | | d_out[17] | prst |
+| d_in[2] | quiet | | d_out[16] | ready |
+| d_in[1] | hitl | | d_out[15:0] | count[15:0] |
 | d_in[0] | hith | | | |
 
 `make logic` compiles the wrapper and hc_ctrl with Icarus Verilog into `build/logic/hc_ctrl_cosim.vvp`. d_cosim loads it through the ivlng library installed with ngspice (`simulation="ivlng"`), and the path to the .vvp file is the first entry of `sim_args`.
 
 ## Use in a deck
 
-A deck needs the lines below. The count bridges may be left out where the deck does not read the counter, and the d_count nodes then stay digital.
+A deck needs the lines below. The status and count bridges may be left out where the deck does not read them, and those nodes then stay digital. The d_cosim instance must list all 21 outputs. With another number, d_cosim only warns ("mismatched XSPICE/co-simulator output counts: 19/21") and maps the bits wrongly, and the run goes on. The channel benches take these lines from `logic_lines` in the channel bench helpers (benches/channel_run.py), which also decodes status0 and status1.
 
 ```
 actrl_in [clk rst_n en biasok quiet hitl hith]
 + [d_clk d_rst_n d_en d_biasok d_quiet d_hitl d_hith] hc_ctrl_in
 actrl [d_clk d_rst_n d_en d_biasok d_quiet d_hitl d_hith]
-+ [d_fast d_prst d_ready d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9 d_count8
-+ d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0] hc_ctrl_cosim
-actrl_out [d_fast d_prst d_ready d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9 d_count8
-+ d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
-+ [fast prst ready count15 count14 count13 count12 count11 count10 count9 count8
++ [d_status1 d_status0 d_fast d_prst d_ready d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9
++ d_count8 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0] hc_ctrl_cosim
+actrl_out [d_status1 d_status0 d_fast d_prst d_ready d_count15 d_count14 d_count13 d_count12 d_count11 d_count10
++ d_count9 d_count8 d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
++ [status1 status0 fast prst ready count15 count14 count13 count12 count11 count10 count9 count8
 + count7 count6 count5 count4 count3 count2 count1 count0] hc_ctrl_out
 .model hc_ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model hc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["build/logic/hc_ctrl_cosim.vvp"] delay=1n
@@ -93,6 +110,18 @@ tran ...
 ```
 
 signoff replaces `$ROOT` in the deck text with the project root, so the `cd` reaches it in a sign-off run. In a plain `ngspice -b` run from the project root, `$ROOT` is read as the ngspice variable set by `setcs` (plain `set` would store it in lower case). Note that any file the deck writes after the `cd` lands in the project root.
+
+## Verification
+
+`tests/test_ctrl_cosim.py` runs hc_ctrl in d_cosim with ideal stimulus, one ngspice process for each deck in `tests/cases/`. Every stimulus edge lies 20 ns clear of a clock edge. The test takes the clock edge that samples each input from the waveform and checks each output edge against it, counted in cycles, within one cycle.
+
+| deck | stimulus | checked |
+|---|---|---|
+| ctrl_cosim.sp | normal wake-up with a quiet dip before the hand-back; hits before ready, across the ready edge, inside and outside the window; power-down | prst, fast and ready edges; count of 3 kept through power-down; status stays 0 |
+| ctrl_cosim_timeout.sp | quiet held low; hits before and after ready | hand-back and timed_out on cycle 400 after go; ready 20 cycles later; count of 2; timed_out cleared when en falls |
+| ctrl_cosim_nobias.sp | biasok held low, quiet high, window hits | no_bias 80 cycles after the synchronised en; prst and fast stay 1, ready 0; count of 0; no_bias cleared when en falls |
+| ctrl_cosim_takeback.sp | a hit just before the hand-back, quiet dip seen on the 10th edge after it; a second dip seen on the 11th edge after the second hand-back | take-back on the 10th edge; second hand-back 40 cycles after quiet returns; no take-back on the 11th edge; ready 20 cycles after the second hand-back; count of 2 |
+| ctrl_cosim_takeback_timeout.sp | quiet falls in the take-back window and stays low | take-back, then hand-back and timed_out on cycle 400 after go with no second take-back; count of 1 |
 
 ## Limitations
 
