@@ -38,49 +38,63 @@ xmdo psl nd VSS VSS sg13_lv_nmos w=1u l=2u                ; 50 nA, one finger of
 xmdd nd enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; power-down clamp, minimum size
 xmsd psl psl VDD VDD sg13_lv_pmos w=8u l=10u ng=8        ; eight fingers, 50 nA
 xmsu psl EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u          ; power-down clamp, minimum size
-xmts ts psl VDD VDD sg13_lv_pmos w=2u l=10u ng=2         ; slow tail, a quarter of 50 nA
-xmtf tf pb VDD VDD sg13_lv_pmos w=1.15u l=10u            ; fast tail, 1.15 uA, about 0.2 of the last pole
+xmts ts psl VDD VDD sg13_lv_pmos w=4u l=10u ng=4         ; slow tail, half of 50 nA, 12 nA a side stays well above the mirror's leakage at ff 105 C
+xmtf tf pb VDD VDD sg13_lv_pmos w=1u l=12.5u             ; fast tail, 0.8 uA; more pushes the pair out of weak inversion and moves the level at the hand-back
 xmtsw ts fastb tf VDD sg13_lv_pmos w=1u l=1u              ; long, its off leakage at 105 C is small against the slow tail
-xme1 e1 VBL ts VDD sg13_lv_pmos w=4u l=8u                ; weak inversion in both modes, so the random offset does not change at hand-back
-xme2 ch AOUT ts VDD sg13_lv_pmos w=4u l=8u               ; matches xme1
+* A wide mirror leaks as much as the slow current at ff 105 C and its diode collapses to a few mV,
+* so the mirror is long and narrow (w/l 1/16) and the pair is sized to the same inversion level
+* (w/l 1/4 pmos). Their gm/id then move together between modes, the mirror's mismatch is
+* referred to the input alike, and the settled level moves by 0.2 to 0.4 mV sigma at the hand-back.
+xme1 e1 VBL ts VDD sg13_lv_pmos w=4u l=16u               ; 64 um2, 0.28 mV vt sigma
+xme2 ch AOUT ts VDD sg13_lv_pmos w=4u l=16u              ; matches xme1
 
 * mirror with an output cascode, so the output sits at the diode's vds in both modes
-xme3 e1 e1 VSS VSS sg13_lv_nmos w=1u l=4u             ; weak inversion up to the fast current, low vdsat under the cascode
-xme4 m2 e1 VSS VSS sg13_lv_nmos w=1u l=4u                ; matches xme3
-xme4c ch rc m2 VSS sg13_lv_nmos w=1u l=4u                ; output cascode, same size as the replica top
+xme3 e1 e1 VSS VSS sg13_lv_nmos w=0.5u l=8u               ; small, its gate charge at the mode change lands on CH (2 pF gave a 5 mV step)
+xme4 m2 e1 VSS VSS sg13_lv_nmos w=0.5u l=8u               ; matches xme3
+xme4c ch rc m2 VSS sg13_lv_nmos w=1u l=4u                ; output cascode, half the replica cascode
 
-* cascode gate from a replica stack at the current of one pair side
-xmrs rc psl VDD VDD sg13_lv_pmos w=1u l=10u              ; half the slow tail
-xmrf rf pb VDD VDD sg13_lv_pmos w=0.575u l=10u            ; half the fast tail
-xmrsw rc fastb rf VDD sg13_lv_pmos w=1u l=1u             ; long, as xmtsw
-xmr2 rc rc rm VSS sg13_lv_nmos w=1u l=4u                 ; replica of the output cascode
-xmr1 rm rm VSS VSS sg13_lv_nmos w=1u l=4u                ; replica of the mirror diode
+* cascode gate from a replica stack at twice the density of one pair side, so it carries the whole tail
+xmrs rc psl VDD VDD sg13_lv_pmos w=4u l=10u ng=4         ; the slow tail, as xmts
+xmrf rf pb VDD VDD sg13_lv_pmos w=1u l=12.5u             ; the fast tail, as xmtf
+xmrsw rc fastb rf VDD sg13_lv_pmos w=1u l=1u             ; as xmtsw
+xmr2 rc rc rm VSS sg13_lv_nmos w=2u l=4u ng=2            ; twice the output cascode
+xmr1 rm rm VSS VSS sg13_lv_nmos w=1u l=8u ng=2           ; twice the mirror diode
 
 * integration capacitor, held at VBL in power-down
 xch ch VSS cap_cmim w=81.6u l=81.6u                     ; 10 pF
 xmchr ch enb VBL VSS sg13_lv_nmos w=0.3u l=2u            ; long, little off leakage at 105 C
 
-* quiet window, offsets of n ut ln(1.5) from 3:2 input pairs
-xmqt1 qt pb VDD VDD sg13_lv_pmos w=1u l=10u             ; 1 uA for each comparator
-xmqha qha VBL qt VDD sg13_lv_pmos w=2u l=1u ng=2         ; two units against three for the offset
-xmqhb qhb AOUT qt VDD sg13_lv_pmos w=3u l=1u ng=3        ; wider side, trips at VBL + 15 mV
-xmqh3 qha qha VSS VSS sg13_lv_nmos w=1u l=2u             ; mirror, long for matching
-xmqh4 qhb qha VSS VSS sg13_lv_nmos w=1u l=2u             ; matches xmqh3
-xmqhd qhb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u        ; power-down clamp, minimum size
-xmqt2 qt2 pb VDD VDD sg13_lv_pmos w=1u l=10u             ; 1 uA for the second comparator
-xmqla qla VBL qt2 VDD sg13_lv_pmos w=3u l=1u ng=3        ; three units against two for the offset
-xmqlb qlb AOUT qt2 VDD sg13_lv_pmos w=2u l=1u ng=2        ; narrower side, trips at VBL - 15 mV
-xmql3 qla qla VSS VSS sg13_lv_nmos w=1u l=2u             ; mirror, long for matching
-xmql4 qlb qla VSS VSS sg13_lv_nmos w=1u l=2u             ; matches xmql3
-xmqld qlb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u        ; power-down clamp, minimum size
+* quiet window
+* Each edge is a 3:2 pmos pair in weak inversion, so it trips where the wider side's excess
+* current n ut ln(1.5) is cancelled, 11 mV at -40 C to 17 mV at 105 C from VBL. The mirror output
+* drives a replica of the mirror diode loaded by half the tail, so each edge trips with both mirror
+* drains at the same voltage and its offset does not move with the supply.
+xmqt1 qt pb VDD VDD sg13_lv_pmos w=1u l=10u              ; 1 uA for the upper edge
+xmqha qha VBL qt VDD sg13_lv_pmos w=16u l=2u ng=4         ; two units of 8/2 um against three
+xmqhb qhb AOUT qt VDD sg13_lv_pmos w=24u l=2u ng=6        ; three units, trips at VBL + n ut ln(1.5)
+xmqh3 qha qha VSS VSS sg13_lv_nmos w=8u l=4u ng=2         ; mirror, 32 um2 for matching
+xmqh4 qhb qha VSS VSS sg13_lv_nmos w=8u l=4u ng=2         ; matches xmqh3
+xmqhd qhb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; power-down clamp, minimum size
+xmqh5 qhx qhb VSS VSS sg13_lv_nmos w=8u l=4u ng=2         ; replica of xmqh3, switches at its level
+xmqh6 qhx pb VDD VDD sg13_lv_pmos w=1u l=20u              ; half of the 1 uA tail
+xmqhc qhx enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; power-down clamp, minimum size
+xmqt2 qt2 pb VDD VDD sg13_lv_pmos w=1u l=10u             ; 1 uA for the lower edge
+xmqla qla VBL qt2 VDD sg13_lv_pmos w=24u l=2u ng=6        ; three units against two
+xmqlb qlb AOUT qt2 VDD sg13_lv_pmos w=16u l=2u ng=4       ; two units, trips at VBL - n ut ln(1.5)
+xmql3 qla qla VSS VSS sg13_lv_nmos w=8u l=4u ng=2         ; mirror, 32 um2 for matching
+xmql4 qlb qla VSS VSS sg13_lv_nmos w=8u l=4u ng=2         ; matches xmql3
+xmqld qlb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; power-down clamp, minimum size
+xmql5 qlx qlb VSS VSS sg13_lv_nmos w=8u l=4u ng=2         ; replica of xmql3
+xmql6 qlx pb VDD VDD sg13_lv_pmos w=1u l=20u              ; half of the 1 uA tail
+xmqlc qlx enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; power-down clamp, minimum size
 
-* quiet = below the upper edge and above the lower edge
-xmlb_p qlbn qlb VDD VDD sg13_lv_pmos w=1u l=0.13u        ; minimum inverter or gate
-xmlb_n qlbn qlb VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; minimum inverter or gate
-xmnd_p1 qn qhb VDD VDD sg13_lv_pmos w=1u l=0.13u         ; minimum gate
-xmnd_p2 qn qlbn VDD VDD sg13_lv_pmos w=1u l=0.13u        ; minimum gate
-xmnd_n1 qn qhb qm VSS sg13_lv_nmos w=1u l=0.13u          ; minimum gate
-xmnd_n2 qm qlbn VSS VSS sg13_lv_nmos w=1u l=0.13u        ; minimum gate
+* quiet = under the upper edge (qhx low) and over the lower edge (qlx high)
+xmhx_p qhu qhx VDD VDD sg13_lv_pmos w=1u l=0.13u         ; minimum inverter or gate
+xmhx_n qhu qhx VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; minimum inverter or gate
+xmnd_p1 qn qhu VDD VDD sg13_lv_pmos w=1u l=0.13u         ; minimum gate
+xmnd_p2 qn qlx VDD VDD sg13_lv_pmos w=1u l=0.13u         ; minimum gate
+xmnd_n1 qn qhu qm VSS sg13_lv_nmos w=1u l=0.13u          ; minimum gate
+xmnd_n2 qm qlx VSS VSS sg13_lv_nmos w=1u l=0.13u         ; minimum gate
 xmq_p QUIET qn VDD VDD sg13_lv_pmos w=1u l=0.13u         ; minimum inverter or gate
 xmq_n QUIET qn VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; minimum inverter or gate
 .ends hc_holder
