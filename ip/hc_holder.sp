@@ -59,6 +59,13 @@ xmrf rf pb VDD VDD sg13_lv_pmos w=1u l=12.5u             ; the fast tail, as xmt
 xmrsw rc fastb rf VDD sg13_lv_pmos w=1u l=1u             ; as xmtsw
 xmr2 rc rc rm VSS sg13_lv_nmos w=2u l=4u ng=2            ; twice the output cascode
 xmr1 rm rm VSS VSS sg13_lv_nmos w=1u l=8u ng=2           ; twice the mirror diode
+* The replica settles in a few ns at the mode change, while the mirror diode needs about 1 us at the
+* slow current; with the cascode gate falling first, the mirror output went into triode and CH took
+* 2 mV at ff 105 C. This capacitor slows the replica to the diode's pace.
+xcrc rc VSS cap_cmim w=8.165u l=8.165u                  ; 100 fF
+* The mirror diode's gate charge falls with the tail at the hand-back and the mirror takes it from
+* CH, about 11 fC. FAST's inverter puts the same charge back through a small capacitor.
+xccomp ch fastb cap_cmim w=2.45u l=2.45u                 ; 9 fF, cancels the hand-back step at tt
 
 * integration capacitor, held at VBL in power-down
 xch ch VSS cap_cmim w=81.6u l=81.6u                     ; 10 pF
