@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic test unit signoff count trip levels device clean
+.PHONY: all venv logic layout test unit signoff count trip levels device clean
 
 all: venv logic
 
@@ -27,6 +27,16 @@ logic: $(LOGIC_BUILD)/hc_ctrl_cosim.vvp
 $(LOGIC_BUILD)/hc_ctrl_cosim.vvp: $(LOGIC_SOURCES)
 	mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -s hc_ctrl_cosim -o $@ $(LOGIC_SOURCES)
+
+# drawn blocks, each from its klayout script
+LAYOUTS := build/layout/hc_rc_out.gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py
+	klayout -zz -r $<
 
 # measurement package tests, then the whole sign-off run
 test: venv logic unit signoff
