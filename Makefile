@@ -44,11 +44,14 @@ test: venv logic unit signoff
 unit: venv logic
 	python3 -m pytest -q tests
 
-signoff: venv logic
-	$(SIGNOFF) run $(CONFIG)
+# every configuration in signoff/, the channel first; a failure stops nothing, but fails the target
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
+signoff: venv logic layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # the channel at typical, with its logic, and what it counted
-count: venv logic
+count: venv logic layout
 	$(SIGNOFF) sim $(CONFIG) count --corner tt
 
 # comparator trip points over the threshold range, codes 0, 4 and 7

@@ -105,7 +105,7 @@ def run_parallel(folder, decks):
         content = log.read_text()
         if code != 0:
             failures.append(f"ngspice exited {code} on {name}, see {log}")
-        for marker in ("Error", "Fatal", "aborted", "Timestep too small"):
+        for marker in ("Error", "Fatal", "aborted", "Timestep too small", "mismatched"):
             if marker.lower() in content.lower():
                 failures.append(f"ngspice reported '{marker}' on {name}, see {log}")
                 break

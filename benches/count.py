@@ -5,7 +5,7 @@ import numpy as np
 VBL = 0.30
 GUARD_V = 0.004
 CODE_FOUR = "vtl0 tl0 0 0\nvtl1 tl1 0 0\nvtl2 tl2 0 {vdd}\nvth0 th0 0 0\nvth1 th1 0 0\nvth2 th2 0 {vdd}\n"
-SAVED = "v(aout) v(ready) v(vdd) v(fast) v(prst) v(quiet) v(hitl) v(hith) " + " ".join(
+SAVED = "v(aout) v(ready) v(vdd) v(fast) v(prst) v(quiet) v(hitl) v(hith) v(status0) v(status1) " + " ".join(
     f"v(count{k})" for k in range(cr.COUNT_BITS))
 
 
@@ -46,6 +46,9 @@ def judge(folder, name, thresholds, settling, hits):
     if not ready.any():
         raise cr.BenchError(f"{name}: ready never rose")
     ready_time = time[np.argmax(ready)]
+    status = cr.status_flags(table)
+    if any(status.values()):
+        raise cr.BenchError(f"{name}: hc_ctrl reports {status}")
     low, high = thresholds
     expected = 0
     for injection, level in settling:

@@ -67,37 +67,6 @@ let bench_supply = v(vdd)
 echo "bench_temperature = $&bench_temperature"
 echo "bench_supply = $&bench_supply"
 
-* copies must match the circuit
-set failed = 0
-let dl = abs(@n.xrc_csa.nr1[l] - @n.xch.xcsa.xriso.nr1[l]) + abs(@n.xrc_csa.nr1[w] - @n.xch.xcsa.xriso.nr1[w])
-if dl gt 1e-9
-  echo "error: bench copy of xcsa.xriso differs from the circuit"
-  set failed = 1
-end
-let dl = abs(@n.xrc_cr.nr1[l] - @n.xch.xcr.xrout.nr1[l]) + abs(@n.xrc_cr.nr1[w] - @n.xch.xcr.xrout.nr1[w])
-if dl gt 1e-9
-  echo "error: bench copy of xcr.xrout differs from the circuit"
-  set failed = 1
-end
-let dl = abs(@n.xrc_rc1.nr1[l] - @n.xch.xrc1.xrout.nr1[l]) + abs(@n.xrc_rc1.nr1[w] - @n.xch.xrc1.xrout.nr1[w])
-if dl gt 1e-9
-  echo "error: bench copy of xrc1.xrout differs from the circuit"
-  set failed = 1
-end
-let dl = abs(@n.xrc_rc2.nr1[l] - @n.xch.xrc2.xrout.nr1[l]) + abs(@n.xrc_rc2.nr1[w] - @n.xch.xrc2.xrout.nr1[w])
-if dl gt 1e-9
-  echo "error: bench copy of xrc2.xrout differs from the circuit"
-  set failed = 1
-end
-let dl = abs(@n.xrc_out.nr1[l] - @n.xch.xout.xrout.nr1[l]) + abs(@n.xrc_out.nr1[w] - @n.xch.xout.xrout.nr1[w])
-if dl gt 1e-9
-  echo "error: bench copy of xout.xrout differs from the circuit"
-  set failed = 1
-end
-if $failed ne 0
-  quit 1
-end
-
 foreach loop csa cr rc1 rc2 out
 
   * voltage injection
@@ -111,9 +80,23 @@ foreach loop csa cr rc1 rc2 out
   ac dec 40 1 10g
   alter ii_$loop acmag=0
 
+  * the copy must match the resistor in the circuit, which a drawn block renumbers, so it is found
+  * without a name: the transimpedances of both runs give the admittance across the break, whose
+  * real part at 1 Hz is -1/r
+  let r = real(v(rc_$loop)[0])
+  let zab = v(a_$loop)
+  let zbb = v(b_$loop)
+  let zaa = v(a_$loop) - {$vplot}.a_$loop
+  let zba = v(b_$loop) - {$vplot}.b_$loop
+  let yba = -zba/(zaa*zbb - zab*zba)
+  let r_circuit = -1/real(yba[0])
+  if abs(r_circuit/r - 1) gt 0.02
+    echo "error: bench copy of the $loop break resistor differs from the circuit by more than 2 %"
+    quit 1
+  end
+
   * return ratios of both runs, combined after Middlebrook
   * a unit norton current stands for a test voltage of r volts
-  let r = real(v(rc_$loop)[0])
   let vb = {$vplot}.b_$loop
   let tv = (r - vb)/vb
   let id = (v(b_$loop) - v(a_$loop))/r

@@ -30,7 +30,7 @@ def ramp_deck(header, netlist, ramp_s):
                    CODE_FOUR + "ven en vdd 0\n" + RESET.format(release=end + 1e-6, release_edge=end + 1.002e-6)
                    + cr.logic_lines(clock_start=end) + "vq qsrc 0 0\n",
                    f"set wr_singlescale\nset wr_vecnames\ntran 10n {end + AFTER_S:g} 0 50n\n"
-                   f"wrdata {name}.txt v(aout) v(fast) v(ready) v(vdd) v(temperature)")
+                   f"wrdata {name}.txt v(aout) v(fast) v(ready) v(status0) v(status1) v(vdd) v(temperature)")
     for line in ("vbench vbench 0 {vdd}", "vdd vdd 0 {vdd}"):
         if line not in text:
             raise cr.BenchError(f"the channel harness has no line '{line}' to ramp")
@@ -43,6 +43,9 @@ def settle(folder, ramp_s, final):
     name = name_of(ramp_s)
     table = hc.read_wrdata(folder / f"{name}.txt")
     time, aout = table.scale, table["v(aout)"]
+    status = cr.status_flags(table)
+    if any(status.values()):
+        raise cr.BenchError(f"{name}: hc_ctrl reports {status}")
     error = aout - final
     outside = np.flatnonzero((np.abs(error) > TOLERANCE_V) | (time < end))
     if outside[-1] == time.size - 1:

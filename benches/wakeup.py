@@ -5,15 +5,18 @@ import numpy as np
 EN_S = 1e-6
 TOLERANCE_V = 3e-3
 SPAN = "26u"
+HIT_BEFORE_FALL_S = 0.2e-6
 CODE_FOUR = "vtl0 tl0 0 0\nvtl1 tl1 0 0\nvtl2 tl2 0 {vdd}\nvth0 th0 0 0\nvth1 th1 0 0\nvth2 th2 0 {vdd}\n"
-SAVED = "v(aout) v(fast) v(prst) v(ready) v(quiet) v(vdd) v(temperature)"
+SAVED = "v(aout) v(fast) v(prst) v(ready) v(quiet) v(status0) v(status1) v(vdd) v(temperature)"
 
 
-def equilibrium_deck(header, netlist):
-    """AOUT of the slow loop at rest: the same netlist at its operating point, active, settling mode off."""
-    body = CODE_FOUR + "ven en 0 {vdd}\nvprst prst 0 0\nvfast fast 0 0\nvq qsrc 0 0\n"
+def equilibrium_deck(header, netlist, fast):
+    """AOUT at rest in one holder mode: the same netlist at its operating point, active, reset released."""
+    level = "{vdd}" if fast else "0"
+    body = CODE_FOUR + f"ven en 0 {{vdd}}\nvprst prst 0 0\nvfast fast 0 {level}\nvq qsrc 0 0\n"
     control = "op\nlet level = v(aout)\necho \"aout_equilibrium = $&level\""
-    return cr.deck("wakeup equilibrium", header, netlist, (0.4, 0.55), body, control)
+    mode = "settling" if fast else "slow"
+    return cr.deck(f"wakeup {mode} equilibrium", header, netlist, (0.4, 0.55), body, control)
 
 
 def wake_deck(header, netlist, name, hits):
@@ -35,7 +38,8 @@ def wake(folder, name, final):
     falls = np.flatnonzero(after_enable[1:] & fast[:-1] & ~fast[1:])
     if falls.size == 0:
         raise cr.BenchError(f"{name}: FAST never fell")
-    fall = time[falls[0] + 1]
+    # a take-back raises FAST again, so the hand-back that holds is the last fall
+    fall = time[falls[-1] + 1]
     error = aout - final
     outside = np.flatnonzero(np.abs(error) > TOLERANCE_V)
     if outside.size and outside[-1] == time.size - 1:
@@ -48,10 +52,13 @@ def wake(folder, name, final):
     return {
         "wake_us": None if settled is None else (settled - EN_S) * 1e6,
         "fast_fall_us": (fall - EN_S) * 1e6,
+        "first_fall_us": (time[falls[0] + 1] - EN_S) * 1e6,
+        "falls": int(falls.size),
         "error_before_fast_mv": (before - final) * 1e3,
         "handback_step_mv": (after - before) * 1e3,
         "error_10us_mv": at_ten * 1e3,
         "error_end_mv": error[-1] * 1e3,
+        "status": cr.status_flags(table),
         "temperature": float(table["v(temperature)"][0]),
         "supply": float(table["v(vdd)"][0]),
     }
@@ -65,24 +72,42 @@ def main():
         "large": [(5.0e-6, 50.0)],
         "late": [(3.9e-6, 5.0), (7.6e-6, 5.0)],
     }
-    decks = [("equilibrium", equilibrium_deck(header, netlist))]
+    decks = [("slow", equilibrium_deck(header, netlist, False)),
+             ("settling", equilibrium_deck(header, netlist, True))]
     decks += [(name, wake_deck(header, netlist, name, hits)) for name, hits in cases.items()]
     logs = cr.run_parallel(folder, decks)
-    final = cr.echoed(logs["equilibrium"], "aout_equilibrium")
+    final = cr.echoed(logs["slow"], "aout_equilibrium")
+    settling = cr.echoed(logs["settling"], "aout_equilibrium")
     hc.emit("aout_equilibrium_v", final)
+    hc.emit("aout_settling_v", settling)
+    hc.emit("mode_shift_mv", (settling - final) * 1e3)
 
     quiet = wake(folder, "quiet", final)
     hc.check_corner(folder, quiet["temperature"], quiet["supply"])
     if quiet["wake_us"] is None:
         raise cr.BenchError(f"AOUT is still {quiet['error_end_mv']:.2f} mV from its equilibrium at the end of the run")
+    if any(quiet["status"].values()) or quiet["falls"] != 1:
+        raise cr.BenchError(f"the quiet wake-up did not hand back once and cleanly: {quiet['status']}, "
+                            f"{quiet['falls']} FAST falls")
     for key in ("wake_us", "fast_fall_us", "error_before_fast_mv", "handback_step_mv", "error_10us_mv"):
         hc.emit(key, quiet[key])
 
-    for name in ("hits", "large", "late"):
+    # a hit just before the hand-back, placed from the quiet run's FAST fall
+    hit_at = quiet["fast_fall_us"] * 1e-6 - HIT_BEFORE_FALL_S
+    name = "handback_hit"
+    cr.run(folder, name, wake_deck(header, netlist, name, [(hit_at, 5.0)]))
+    hc.emit("handback_hit_at_us", hit_at * 1e6)
+
+    for name in ("hits", "large", "late", "handback_hit"):
         result = wake(folder, name, final)
+        if result["status"]["no_bias"]:
+            raise cr.BenchError(f"{name}: hc_ctrl reports that bias never came")
         if result["wake_us"] is not None:
             hc.emit(f"wake_{name}_us", result["wake_us"])
         hc.emit(f"fast_fall_{name}_us", result["fast_fall_us"])
+        hc.emit(f"falls_{name}", result["falls"])
+        hc.emit(f"timed_out_{name}", int(result["status"]["timed_out"]))
+        hc.emit(f"error_10us_{name}_mv", abs(result["error_10us_mv"]))
         hc.emit(f"error_end_{name}_mv", result["error_end_mv"])
 
 
