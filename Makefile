@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic layout test unit signoff count trip levels device clean
+.PHONY: all venv logic layout test unit signoff count trip levels device quiet-window trim-temperature clean
 
 all: venv logic
 
@@ -70,6 +70,16 @@ device: venv
 	$(SIGNOFF) sim $(SWEEPS) device --corner tt
 	$(SIGNOFF) sim $(SWEEPS) device --corner slow_cold
 	$(SIGNOFF) sim $(SWEEPS) device --corner fast_hot
+
+# QUIET window edges and the holder's offset in both modes, 30 mismatch samples (doc/quiet_window.md)
+quiet-window: venv
+	$(SIGNOFF) sim $(SWEEPS) holder_window --corner tt --samples 30
+	$(SIGNOFF) sim $(SWEEPS) holder_window --corner slow_cold --samples 30
+	$(SIGNOFF) sim $(SWEEPS) holder_window --corner fast_hot --samples 30
+
+# thresholds trimmed at 27 C, then read at -40 and 105 C, 30 mismatch samples (doc/trim_temperature.md)
+trim-temperature: venv
+	$(SIGNOFF) sim $(SWEEPS) trim_temperature --corner tt --samples 30
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ def main():
     stop = FIRST_S + PERIOD_S * PULSES
     body = CODE_FOUR + "ven en 0 {vdd}\nvprst prst 0 0\nvfast fast 0 0\n" + cr.pwl_steps(steps)
     control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"tran 10n {stop:.6g} 0 50n\nwrdata pileup.txt v(aout) v(temperature) v(vdd)")
+               f"tran 10n {stop:.6g} 0 200n\nwrdata pileup.txt v(aout) v(temperature) v(vdd)")
     cr.run(folder, "pileup", cr.deck("pileup: 100 pulses of 5 fC at 100 kHz", header, netlist, (0.4, 0.55),
                                      body, control))
     table = hc.read_wrdata(folder / "pileup.txt")
@@ -23,8 +23,9 @@ def main():
     hc.check_corner(folder, float(table["v(temperature)"][0]), float(table["v(vdd)"][0]))
     before = hc.baseline(time, aout, before=FIRST_S - 0.5e-6, start=FIRST_S - 5e-6)
     after = hc.baseline(time, aout, before=stop, start=stop - 0.5e-6)
-    last = hc.measure_pulse(time, aout, injection=stop - PERIOD_S, stop=stop - PERIOD_S + 3e-6)
-    first = hc.measure_pulse(time, aout, injection=FIRST_S, stop=FIRST_S + 3e-6)
+    last = hc.measure_pulse(time, aout, injection=stop - PERIOD_S, stop=stop - PERIOD_S + 3e-6,
+                            baseline_start=stop - PERIOD_S - 0.5e-6)
+    first = hc.measure_pulse(time, aout, injection=FIRST_S, stop=FIRST_S + 3e-6, baseline_start=FIRST_S - 0.5e-6)
     hc.emit("baseline_shift_mv", abs(after - before) * 1e3)
     hc.emit("baseline_change_mv", (after - before) * 1e3)
     hc.emit("first_peak_mv", first.amplitude * 1e3)

@@ -166,6 +166,50 @@ def pick_code(trips, level):
     return best, 1000 * (trips[best] - level)
 
 
+def check_deck(header, netlist, vdd, codes, temperatures):
+    """Trip points at other temperatures with the codes chosen at the corner's own."""
+    comparators = []
+    for name, level in THRESHOLDS.items():
+        (_, start), (_, slow), (stop, end) = ramp(FULL)
+        comparators.append(COMPARATOR.format(
+            name=name, level=level, tag=name[0], start=level + start,
+            slow=level + slow, stop=stop, end=level + end))
+        index = list(THRESHOLDS).index(name)
+        # each comparator keeps its own code here, so the shared code sources are replaced
+        comparators[-1] = comparators[-1].replace(" t0 t1 t2 ", f" {name}0 {name}1 {name}2 ")
+        bits = [(codes[name] >> bit) & 1 for bit in range(3)]
+        comparators += [f"vt{name}{bit} {name}{bit} 0 {vdd * value}" for bit, value in enumerate(bits)]
+    saves = " ".join(["v(vdd)"] + [f"v(inp_{n}) v(out_{n})" for n in THRESHOLDS])
+    runs = []
+    for temperature in temperatures:
+        runs += [f"set temp = {temperature}"] + run_lines(FULL)
+        for name in THRESHOLDS:
+            runs += [f"if trip_{name} eq 9.99",
+                     f"  echo \"missing trip {name} at {temperature}\"",
+                     "else",
+                     f"  echo \"trip_{name}_at_{temperature} = $&trip_{name}\"",
+                     "end"]
+    text = DECK.format(header=header, netlist=netlist, vdd=vdd,
+                       comparators="\n".join(comparators), saves=saves, runs="\n".join(runs))
+    return text.replace("vt0 t0 0 0\nvt1 t1 0 0\nvt2 t2 0 {vdd}\n".format(vdd=vdd), "")
+
+
+def run_deck(workdir, name, text):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {run.returncode}, see {name}.log")
+    errors = [line for line in log.splitlines()
+              if re.search(r"error|too small|aborted", line, re.I)
+              and "measure" not in line.lower()]
+    if errors:
+        raise RuntimeError("ngspice reported: " + errors[0])
+    return log
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -176,35 +220,42 @@ def main():
 
     # ngspice reads .spiceinit from its working folder
     (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
-    deck = workdir / "trim.sp"
-    deck.write_text(build_deck(header, netlist, vdd))
-
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (workdir / "trim.log").write_text(log)
-    if run.returncode != 0:
-        print(f"ngspice exited with {run.returncode}, see trim.log", file=sys.stderr)
-        return 1
-    errors = [line for line in log.splitlines()
-              if re.search(r"error|too small|aborted", line, re.I)
-              and "measure" not in line.lower()]
-    if errors:
-        print("ngspice reported: " + errors[0], file=sys.stderr)
+    try:
+        log = run_deck(workdir, "trim", build_deck(header, netlist, vdd))
+    except RuntimeError as error:
+        print(error, file=sys.stderr)
         return 1
 
     trips = parse_trips(log)
-    status = 0
+    codes = {}
     for name, level in THRESHOLDS.items():
         missing = [code for code in CODES if code not in trips[name]]
         if missing:
             print(f"no {name} trip point at codes {missing}", file=sys.stderr)
-            status = 1
-            continue
+            return 1
         best, error_mv = pick_code(trips[name], level)
+        codes[name] = best
         print(f"code_{name} = {best}")
         print(f"threshold_{name}_mv = {error_mv:.4f}")
-    return status
+
+    # the codes stay as trimmed while the temperature moves
+    temperatures = [value for value in sys.argv[1:] if value.lstrip("-").isdigit()]
+    if not temperatures:
+        return 0
+    try:
+        log = run_deck(workdir, "check", check_deck(header, netlist, vdd, codes, temperatures))
+    except RuntimeError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for name, level in THRESHOLDS.items():
+        for temperature in temperatures:
+            found = re.search(rf"^trip_{name}_at_{re.escape(temperature)} = (\S+)$", log, re.M)
+            if found is None:
+                print(f"no {name} trip point at {temperature} C with code {codes[name]}", file=sys.stderr)
+                return 1
+            label = temperature.replace("-", "minus")
+            print(f"threshold_{name}_{label}c_mv = {1000 * (float(found.group(1)) - level):.4f}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -72,13 +72,14 @@ xch ch VSS cap_cmim w=81.6u l=81.6u                     ; 10 pF
 xmchr ch enb VBL VSS sg13_lv_nmos w=0.3u l=2u            ; long, little off leakage at 105 C
 
 * quiet window
-* Each edge is a 3:2 pmos pair in weak inversion, so it trips where the wider side's excess
-* current n ut ln(1.5) is cancelled, 11 mV at -40 C to 17 mV at 105 C from VBL. The mirror output
-* drives a replica of the mirror diode loaded by half the tail, so each edge trips with both mirror
-* drains at the same voltage and its offset does not move with the supply.
+* Each edge is a 2:1 pmos pair in weak inversion, so it trips where the wider side's excess
+* current n ut ln(2) is cancelled, about 17 mV at -40 C to 27 mV at 105 C from VBL, wide enough
+* for the holder's own offset (3 mV sigma) and the output noise. The mirror output drives a replica
+* of the mirror diode loaded by half the tail, so each edge trips with both mirror drains at the
+* same voltage and its offset does not move with the supply.
 xmqt1 qt pb VDD VDD sg13_lv_pmos w=1u l=10u              ; 1 uA for the upper edge
-xmqha qha VBL qt VDD sg13_lv_pmos w=16u l=2u ng=4         ; two units of 8/2 um against three
-xmqhb qhb AOUT qt VDD sg13_lv_pmos w=24u l=2u ng=6        ; three units, trips at VBL + n ut ln(1.5)
+xmqha qha VBL qt VDD sg13_lv_pmos w=8u l=2u ng=2          ; one unit of 8/2 um against two
+xmqhb qhb AOUT qt VDD sg13_lv_pmos w=16u l=2u ng=4        ; two units, trips at VBL + n ut ln(2)
 xmqh3 qha qha VSS VSS sg13_lv_nmos w=8u l=4u ng=2         ; mirror, 32 um2 for matching
 xmqh4 qhb qha VSS VSS sg13_lv_nmos w=8u l=4u ng=2         ; matches xmqh3
 xmqhd qhb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; power-down clamp, minimum size
@@ -86,8 +87,8 @@ xmqh5 qhx qhb VSS VSS sg13_lv_nmos w=8u l=4u ng=2         ; replica of xmqh3, sw
 xmqh6 qhx pb VDD VDD sg13_lv_pmos w=1u l=20u              ; half of the 1 uA tail
 xmqhc qhx enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; power-down clamp, minimum size
 xmqt2 qt2 pb VDD VDD sg13_lv_pmos w=1u l=10u             ; 1 uA for the lower edge
-xmqla qla VBL qt2 VDD sg13_lv_pmos w=24u l=2u ng=6        ; three units against two
-xmqlb qlb AOUT qt2 VDD sg13_lv_pmos w=16u l=2u ng=4       ; two units, trips at VBL - n ut ln(1.5)
+xmqla qla VBL qt2 VDD sg13_lv_pmos w=16u l=2u ng=4        ; two units against one
+xmqlb qlb AOUT qt2 VDD sg13_lv_pmos w=8u l=2u ng=2        ; one unit, trips at VBL - n ut ln(2)
 xmql3 qla qla VSS VSS sg13_lv_nmos w=8u l=4u ng=2         ; mirror, 32 um2 for matching
 xmql4 qlb qla VSS VSS sg13_lv_nmos w=8u l=4u ng=2         ; matches xmql3
 xmqld qlb enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u         ; power-down clamp, minimum size
