@@ -36,6 +36,14 @@ module hc_ctrl (
   // reference start-up
   localparam logic [6:0] BIAS_CYCLES     = 7'd80;
 
+  // Quiet crossings while the baseline slews in, or recovers from a hit, last
+  // up to about 110 ns, three cycles once synchronised. Ten cycles of quiet
+  // tell a baseline that has arrived from one passing through, and leave the
+  // last 30 cycles of the 40-cycle hold armed. Only quiet after the prst fall
+  // counts, because the release of the preamplifier moves the baseline again.
+  localparam logic [5:0] ARM_CYCLES      = 6'd10;
+  localparam logic [8:0] ARM_START       = PRST_CYCLES + {3'd0, ARM_CYCLES};
+
   // synchronisers
   logic [1:0] en_sync;
   logic [1:0] biasok_sync;
@@ -59,7 +67,10 @@ module hc_ctrl (
   logic [6:0] bias_next;
   logic       settled;
   logic       expired;
+  logic       fast_state;
   logic       fast_next;
+  logic       freeze_armed;
+  logic       freeze_armed_next;
   logic       ready_out_next;
 
   // status
@@ -81,6 +92,12 @@ module hc_ctrl (
   assign go           = enabled & biased;
   assign quiet_synced = quiet_sync[1];
   assign status       = {no_bias, timed_out};
+
+  // Once armed, fast follows the raw quiet input through this gate and not
+  // through the synchroniser, so the settling mode stops within a gate delay
+  // of a pulse leaving the window and resumes when it returns. The path from
+  // quiet to fast is asynchronous on purpose and has no timing to meet.
+  assign fast = fast_state & (~freeze_armed | quiet);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -114,7 +131,7 @@ module hc_ctrl (
     else
       quiet_next = quiet_timer;
 
-    if (!go || fast)
+    if (!go || fast_state)
       ready_next = 5'd0;
     else if (ready_timer < READY_CYCLES)
       ready_next = ready_timer + 5'd1;
@@ -136,39 +153,44 @@ module hc_ctrl (
     // hand-back forced with quiet low would otherwise be taken back at once.
     if (!go)
       fast_next = 1'b1;
-    else if (fast)
+    else if (fast_state)
       fast_next = ~settled & ~expired;
     else
       fast_next = ~quiet_synced & ~expired & (ready_timer < TAKEBACK_CYCLES);
 
+    // freeze arming
+    freeze_armed_next = go & (freeze_armed | (fast_state & (quiet_next >= ARM_CYCLES) & (wake_next >= ARM_START)));
+
     ready_out_next = go & (ready_next >= READY_CYCLES);
 
     // status flags, held until en falls
-    timed_out_next = enabled & (timed_out | (go & fast & expired & ~settled));
+    timed_out_next = enabled & (timed_out | (go & fast_state & expired & ~settled));
     no_bias_next   = enabled & (no_bias | (bias_next >= BIAS_CYCLES));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      wake_timer  <= 9'd0;
-      quiet_timer <= 6'd0;
-      ready_timer <= 5'd0;
-      bias_timer  <= 7'd0;
-      prst        <= 1'b1;
-      fast        <= 1'b1;
-      ready       <= 1'b0;
-      timed_out   <= 1'b0;
-      no_bias     <= 1'b0;
+      wake_timer   <= 9'd0;
+      quiet_timer  <= 6'd0;
+      ready_timer  <= 5'd0;
+      bias_timer   <= 7'd0;
+      prst         <= 1'b1;
+      fast_state   <= 1'b1;
+      freeze_armed <= 1'b0;
+      ready        <= 1'b0;
+      timed_out    <= 1'b0;
+      no_bias      <= 1'b0;
     end else begin
-      wake_timer  <= wake_next;
-      quiet_timer <= quiet_next;
-      ready_timer <= ready_next;
-      bias_timer  <= bias_next;
-      prst        <= ~(go && wake_next >= PRST_CYCLES);
-      fast        <= fast_next;
-      ready       <= ready_out_next;
-      timed_out   <= timed_out_next;
-      no_bias     <= no_bias_next;
+      wake_timer   <= wake_next;
+      quiet_timer  <= quiet_next;
+      ready_timer  <= ready_next;
+      bias_timer   <= bias_next;
+      prst         <= ~(go && wake_next >= PRST_CYCLES);
+      fast_state   <= fast_next;
+      freeze_armed <= freeze_armed_next;
+      ready        <= ready_out_next;
+      timed_out    <= timed_out_next;
+      no_bias      <= no_bias_next;
     end
   end
 

@@ -18,6 +18,10 @@ READY_CYCLES = 20
 TIMEOUT_CYCLES = 400
 TAKEBACK_CYCLES = 10
 BIAS_CYCLES = 80
+ARM_CYCLES = 10
+
+# the gate from quiet to fast, with d_cosim's 1 ns delay and the bridges' edges
+GATE_DELAY = 0.1 * CYCLE
 
 
 def run_deck(name):
@@ -38,6 +42,11 @@ def run_deck(name):
 def at(edge, cycles):
     """An output set by the clock edge `cycles` after `edge`, within one cycle."""
     return pytest.approx(edge + cycles * CYCLE, abs=CYCLE)
+
+
+def follows(edge):
+    """An output that follows an input edge through gates alone, with no clock edge between."""
+    return pytest.approx(edge + GATE_DELAY / 2, abs=GATE_DELAY / 2)
 
 
 def test_normal_wakeup_counts_window_hits_only():
@@ -89,9 +98,10 @@ def test_quiet_dip_after_handback_takes_it_back():
     figures = run_deck("ctrl_cosim_takeback")
     go = figures["go_edge"]
     assert figures["handback"] == at(go, SETTLE_CYCLES)
-    # the dip is taken in the last cycle of the window, the later one is not
-    assert figures["takeback"] == at(figures["dip_edge"], 1)
-    assert figures["takeback"] == at(figures["handback"], TAKEBACK_CYCLES)
+    # the dip is taken in the last cycle of the window, the later one is not,
+    # and fast rises only when quiet returns because the freeze is armed
+    assert figures["quiet_return"] > figures["dip_edge"] + CYCLE
+    assert figures["takeback"] == follows(figures["quiet_return"])
     assert figures["final_handback"] == at(figures["return_edge"], QUIET_CYCLES)
     assert figures["fast_max"] < 0.1
     assert figures["ready_rise"] == at(figures["return_edge"], QUIET_CYCLES + READY_CYCLES)
@@ -104,10 +114,37 @@ def test_takeback_is_bounded_by_the_timeout():
     figures = run_deck("ctrl_cosim_takeback_timeout")
     go = figures["go_edge"]
     assert figures["handback"] == at(go, SETTLE_CYCLES)
-    assert figures["takeback"] == at(figures["dip_edge"], 1)
-    assert figures["final_handback"] == at(go, TIMEOUT_CYCLES)
-    assert figures["timed_out_rise"] == at(go, TIMEOUT_CYCLES)
+    # with quiet low the take-back shows only in timed_out and ready
     assert figures["fast_max"] < 0.1
+    assert figures["timed_out_rise"] == at(go, TIMEOUT_CYCLES)
     assert figures["ready_rise"] == at(go, TIMEOUT_CYCLES + READY_CYCLES)
     assert figures["no_bias_max"] < 0.1
     assert figures["count"] == 1
+
+
+def test_quiet_dip_freezes_settling_once_armed():
+    figures = run_deck("ctrl_cosim_freeze")
+    assert figures["fast_dip"] == follows(figures["quiet_dip"])
+    assert figures["fast_return"] == follows(figures["quiet_return"])
+    # a dip between two clock edges reaches fast but not the hold count, and
+    # the freeze stays armed after the first dip
+    assert figures["fast_glitch"] == follows(figures["quiet_glitch"])
+    assert figures["fast_glitch_return"] == follows(figures["glitch_return"])
+    assert figures["handback"] == at(figures["return_edge"], QUIET_CYCLES)
+    assert figures["ready_rise"] == at(figures["handback"], READY_CYCLES)
+    assert figures["timed_out_max"] < 0.1
+    assert figures["no_bias_max"] < 0.1
+
+
+def test_initial_settling_is_not_frozen():
+    figures = run_deck("ctrl_cosim_arming")
+    go = figures["go_edge"]
+    assert figures["prst_fall"] == at(go, PRST_CYCLES)
+    # quiet highs during prst and shorter than the arm count leave fast at 1
+    assert figures["fast_unarmed_min"] > 0.9
+    assert figures["fast_freeze"] == at(figures["arming_start"], ARM_CYCLES)
+    assert figures["fast_return"] == follows(figures["quiet_return"])
+    assert figures["handback"] == at(go, SETTLE_CYCLES)
+    assert figures["ready_rise"] == at(figures["handback"], READY_CYCLES)
+    assert figures["timed_out_max"] < 0.1
+    assert figures["no_bias_max"] < 0.1

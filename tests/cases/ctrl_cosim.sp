@@ -98,7 +98,7 @@ meas tran off_edge when clk_level=0.5 rise=2 td=$&en_fall
 meas tran prst_reset find prst_level at=0.3u
 meas tran fast_reset find fast_level at=0.3u
 meas tran prst_fall when prst_level=0.5 fall=1 td=0.5u
-meas tran fast_fall when fast_level=0.5 fall=1 td=0.5u
+meas tran fast_fall when fast_level=0.5 fall=1 td=$&quiet_return
 meas tran ready_rise when ready_level=0.5 rise=1 td=0.5u
 meas tran timed_out_max max timed_out_level from=0.5u to=23.5u
 meas tran no_bias_max max no_bias_level from=0.5u to=23.5u

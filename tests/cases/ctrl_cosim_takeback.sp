@@ -95,6 +95,7 @@ meas tran count find count_value at=14.9u
 
 echo "go_edge = $&go_edge"
 echo "dip_edge = $&dip_edge"
+echo "quiet_return = $&quiet_return"
 echo "return_edge = $&return_edge"
 echo "handback = $&handback"
 echo "takeback = $&takeback"

@@ -4,7 +4,8 @@ hc_ctrl in d_cosim, a hand-back taken back and then timed out
 vdd vdd 0 {vdd}
 
 * stimulus, edges kept 20 ns clear of the clock's
-* quiet falls in the last cycle of the take-back window and stays low
+* quiet falls in the last cycle of the take-back window and stays low, so the
+* take-back is frozen until the time-out
 vclk clk 0 pulse(0 {vdd} 0 2n 2n 23n 50n)
 vrst rst_n 0 pwl(0 0 0.42u 0 0.422u {vdd})
 ven en 0 pwl(0 0 1.02u 0 1.022u {vdd})
@@ -57,11 +58,7 @@ let count_value = (v(count0) gt half) + 2*(v(count1) gt half) + 4*(v(count2) gt 
 * a failed measure keeps the old value, so each starts from -1
 let biasok_rise = -1
 let go_edge = -1
-let quiet_dip = -1
-let dip_edge = -1
 let handback = -1
-let takeback = -1
-let final_handback = -1
 let timed_out_rise = -1
 let fast_max = -1
 let ready_rise = -1
@@ -71,25 +68,18 @@ let count = -1
 * inputs and the clock edges that take them in
 meas tran biasok_rise when biasok_level=0.5 rise=1
 meas tran go_edge when clk_level=0.5 rise=2 td=$&biasok_rise
-meas tran quiet_dip when quiet_level=0.5 fall=1
-meas tran dip_edge when clk_level=0.5 rise=2 td=$&quiet_dip
 
 * outputs
 meas tran handback when fast_level=0.5 fall=1 td=0.5u
-meas tran takeback when fast_level=0.5 rise=1 td=$&handback
-meas tran final_handback when fast_level=0.5 fall=1 td=$&takeback
 meas tran timed_out_rise when timed_out_level=0.5 rise=1 td=0.5u
-let after_handback = final_handback + 5n
+let after_handback = handback + 5n
 meas tran fast_max max fast_level from=$&after_handback to=24u
 meas tran ready_rise when ready_level=0.5 rise=1 td=0.5u
 meas tran no_bias_max max no_bias_level from=0.5u to=24u
 meas tran count find count_value at=23.9u
 
 echo "go_edge = $&go_edge"
-echo "dip_edge = $&dip_edge"
 echo "handback = $&handback"
-echo "takeback = $&takeback"
-echo "final_handback = $&final_handback"
 echo "timed_out_rise = $&timed_out_rise"
 echo "fast_max = $&fast_max"
 echo "ready_rise = $&ready_rise"

@@ -10,16 +10,16 @@ hc_ctrl is the control logic of the channel. It runs the wake-up sequence from t
 | rst_n | in | 1 | asynchronous reset, active low; held low by the bench's power-on reset until the supply is in range |
 | en | in | 1 | channel enable, synchronised by two flops |
 | biasok | in | 1 | bias reference is up, synchronised by two flops |
-| quiet | in | 1 | baseline is within the holder's quiet window, synchronised by two flops |
+| quiet | in | 1 | baseline is within the holder's quiet window, synchronised by two flops, and also gates fast directly |
 | hitl | in | 1 | low comparator output |
 | hith | in | 1 | high comparator output |
-| fast | out | 1 | holder settling mode, 1 = fast |
+| fast | out | 1 | holder settling mode, 1 = fast, gated by the raw quiet once the freeze is armed |
 | prst | out | 1 | preamplifier reset, 1 = reset |
 | ready | out | 1 | wake-up is complete and window hits are counted |
 | status | out | 2 | wake-up status, see below |
 | count | out | 16 | window hits, saturating at 65535 |
 
-Every output is a flop clocked on the rising edge of clk. The counter keeps its value through power-down and is cleared only by rst_n.
+Every output except fast is a flop clocked on the rising edge of clk. fast is the AND of a flop and the raw quiet input once the settling freeze is armed (see below), so it can change between clock edges. The counter keeps its value through power-down and is cleared only by rst_n.
 
 | status bit | name | set when | cleared |
 |---|---|---|---|
@@ -37,19 +37,37 @@ The sequence runs from go, the AND of the synchronised en and biasok. While go i
 | prst falls | 16 cycles (0.8 us) after go rises | PRST_CYCLES |
 | fast falls (hand-back) | at least 140 cycles (7.0 us) after go rises, and the synchronised quiet has been 1 for 40 consecutive cycles (2 us) | SETTLE_CYCLES, QUIET_CYCLES |
 | fast falls (time-out) | 400 cycles (20 us) after go rises, if quiet has not held by then; timed_out is set on the same edge | TIMEOUT_CYCLES |
-| fast rises (take-back) | the synchronised quiet is 0 on one of the first 10 clock edges (0.5 us) after fast fell, and the time-out has not been reached | TAKEBACK_CYCLES |
+| fast rises (take-back) | the synchronised quiet is 0 on one of the first 10 clock edges (0.5 us) after fast fell, and the time-out has not been reached. The fast output itself rises when the raw quiet returns. | TAKEBACK_CYCLES |
+| freeze is armed | the synchronised quiet has been 1 for 10 consecutive cycles (0.5 us) while the fast flop is 1, and at least 10 cycles have passed since the prst fall (26 since go) | ARM_CYCLES |
+| fast follows quiet | from the arming edge until go falls, fast is 0 while the raw quiet input is 0 | |
 | ready rises | 20 cycles (1 us) after fast falls | READY_CYCLES |
 | no_bias is set | 80 cycles (4 us) after the synchronised en rises, if the synchronised biasok is still 0 | BIAS_CYCLES |
 
 When quiet holds from early in settling, fast falls on the 140th cycle after go. A hit during settling restarts the 2 us hold and delays the hand-back.
 
+Internally the sequence drives a fast flop (fast_state), and the hold count, the time-out, the take-back, ready and timed_out all follow that flop. The fast output equals it until the freeze is armed.
+
 The time-out hands back whatever quiet does, so that the channel counts rather than stays dead, and timed_out tells the reader that the baseline was not seen to settle. It sits at 400 cycles, close to three times the earliest hand-back, to leave room for several hits during settling. Once the time-out has been reached there is no take-back, because quiet is likely to be low at that point and the hand-back would be taken back at once.
 
-The take-back covers a hit that arrives within about 250 ns before the hand-back. Settling mode has integrated part of it onto the holder capacitor, which by the hand calculation in the design review of the channel plan is about 17 mV at AOUT for 5 fC and takes the slow loop some 13 us to remove. Such a hit takes AOUT out of the quiet window within about half the shaper's peaking time (519 ns at tt, hoardcount channel architecture, section Blocks), and the synchronisers add two cycles, so its quiet drop is seen within about 0.5 us of the hand-back. hc_ctrl then raises fast again, the quiet hold starts over and the next hand-back follows 40 cycles after the synchronised quiet returns, or on the time-out. A quiet drop later than the window comes from a hit after the hand-back, which the slow loop handles, and ready rises 20 cycles after fast fell as usual. A take-back can repeat after each hand-back.
+The take-back covers a hit that arrives within about 250 ns before the hand-back. Settling mode has integrated part of it onto the holder capacitor, which by the hand calculation in the design review of the channel plan is about 17 mV at AOUT for 5 fC and takes the slow loop some 13 us to remove. Such a hit takes AOUT out of the quiet window within about half the shaper's peaking time (519 ns at tt, hoardcount channel architecture, section Blocks), and the synchronisers add two cycles, so its quiet drop is seen within about 0.5 us of the hand-back. hc_ctrl then sets the fast flop again, the quiet hold starts over and the next hand-back follows 40 cycles after the synchronised quiet returns, or on the time-out. Because the freeze is armed by then, the fast output stays 0 until AOUT is back in the window, and the settling mode then removes what it had integrated. A quiet drop later than the window comes from a hit after the hand-back, which the slow loop handles, and ready rises 20 cycles after fast fell as usual. A take-back can repeat after each hand-back.
 
 Without biasok, go never rises, so prst and fast stay 1 and ready stays 0. If biasok comes after no_bias has been set, the sequence runs from that moment and no_bias stays set until en falls. A biasok that falls while en is high drops go and returns the sequence to its start, and it sets no_bias if it stays low for 4 us.
 
 Reset takes effect on the falling edge of rst_n, or at the first rising clock edge while rst_n is low. A simulation that starts with rst_n already at 0 therefore sees unknown outputs until the first clock edge.
+
+## Settling freeze
+
+The settling mode integrates whatever AOUT does, so a pulse that passes while fast is 1 leaves its charge on the holder capacitor, and the slow loop needs many microseconds to remove it. The slow mode integrates with only its 25 nA tail and hardly moves on a pulse, so fast = 0 also serves to freeze the settling mode for the length of a pulse. Once the freeze is armed, the fast output is
+
+    fast = fast_state & (~freeze_armed | quiet)
+
+with quiet taken straight from the input. A pulse that leaves the quiet window drops fast within a gate delay instead of the two synchroniser cycles, and fast returns with quiet. The settling mode then removes the little that the slow mode took. The hold count still restarts on the synchronised quiet, so the hand-back waits until quiet has held for 2 us after the pulse. freeze_armed is cleared only when go falls and by rst_n.
+
+The freeze must stay off during the initial settling, when quiet is low because the baseline is still far away and fast must stay 1. It is armed once the synchronised quiet has held for 10 cycles while the fast flop is 1. Crossings of the window while the baseline slews in, or recovers from a hit, last up to about 110 ns (wakeup bench at tt, signoff sim signoff/hoardcount.toml wakeup --corner tt), which is three cycles once synchronised. Ten cycles are thus clear of such crossings and still arm the freeze 30 cycles before the earliest hand-back. The 10 cycles must all follow the prst fall, because the preamplifier's release moves the baseline again and that step must be settled with fast at 1.
+
+The path from the quiet input to the fast output has no clock, on purpose. It is a false path for timing, and fast can carry a pulse as short as a quiet glitch, which pauses the settling mode for no longer than that. The freeze starts only when quiet has left the window, and quiet falls some 0.1 to 0.2 us after AOUT passes 15 mV from its equilibrium (same run), so the settling mode still integrates the start of a pulse.
+
+A baseline that leaves the window after arming for a reason other than a pulse is corrected by the slow loop alone until quiet returns, and fast follows any chatter of quiet at the window edge. If quiet does not return, the time-out hands back at cycle 400 with timed_out set.
 
 ## Window counting
 
@@ -97,7 +115,7 @@ actrl_out [d_status1 d_status0 d_fast d_prst d_ready d_count15 d_count14 d_count
 .model hc_ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 ```
 
-The input bridge has a single threshold at half the supply, so it never passes an unknown level to the logic. An output changes 1 ns (the d_cosim delay) after the clock edge that sets it, with 2 ns edges from the output bridge.
+The input bridge has a single threshold at half the supply, so it never passes an unknown level to the logic. An output changes 1 ns (the d_cosim delay) after the clock edge that sets it, with 2 ns edges from the output bridge. With the freeze armed, fast also follows each quiet edge after that delay, about 2.6 ns at half the supply.
 
 d_cosim opens the .vvp file relative to the working directory when the first analysis starts, and every deck runs in a folder of its own under build/. The `.control` block must therefore change to the project root before its analysis:
 
@@ -117,13 +135,17 @@ signoff replaces `$ROOT` in the deck text with the project root, so the `cd` rea
 
 | deck | stimulus | checked |
 |---|---|---|
-| ctrl_cosim.sp | normal wake-up with a quiet dip before the hand-back; hits before ready, across the ready edge, inside and outside the window; power-down | prst, fast and ready edges; count of 3 kept through power-down; status stays 0 |
+| ctrl_cosim.sp | normal wake-up with a quiet dip before the hand-back; hits before ready, across the ready edge, inside and outside the window; power-down | prst, fast and ready edges, the hand-back taken after the dip; count of 3 kept through power-down; status stays 0 |
 | ctrl_cosim_timeout.sp | quiet held low; hits before and after ready | hand-back and timed_out on cycle 400 after go; ready 20 cycles later; count of 2; timed_out cleared when en falls |
 | ctrl_cosim_nobias.sp | biasok held low, quiet high, window hits | no_bias 80 cycles after the synchronised en; prst and fast stay 1, ready 0; count of 0; no_bias cleared when en falls |
-| ctrl_cosim_takeback.sp | a hit just before the hand-back, quiet dip seen on the 10th edge after it; a second dip seen on the 11th edge after the second hand-back | take-back on the 10th edge; second hand-back 40 cycles after quiet returns; no take-back on the 11th edge; ready 20 cycles after the second hand-back; count of 2 |
-| ctrl_cosim_takeback_timeout.sp | quiet falls in the take-back window and stays low | take-back, then hand-back and timed_out on cycle 400 after go with no second take-back; count of 1 |
+| ctrl_cosim_takeback.sp | a hit just before the hand-back, quiet dip seen on the 10th edge after it; a second dip seen on the 11th edge after the second hand-back | take-back on the 10th edge, with fast rising when quiet returns; second hand-back 40 cycles after quiet returns; no take-back on the 11th edge; ready 20 cycles after the second hand-back; count of 2 |
+| ctrl_cosim_takeback_timeout.sp | quiet falls in the take-back window and stays low | fast stays 0 after the hand-back; timed_out on cycle 400 after go and ready 20 cycles later, which only a take-back explains; count of 1 |
+| ctrl_cosim_freeze.sp | quiet held from early in settling, a 300 ns dip, then four cycles later a 10 ns dip between two clock edges | fast falls and rises within 5 ns of each quiet edge; the freeze still armed for the second dip; hand-back 40 cycles after the synchronised quiet returns from the first dip, the second not seen by the hold count |
+| ctrl_cosim_arming.sp | quiet low from the start, high for 16 cycles before the prst fall, for 9 cycles after it, then for 10 cycles | fast stays 1 through the first two; fast falls on the edge that arms the freeze and returns with quiet; hand-back on cycle 140 after go |
 
 ## Limitations
+
+The freeze does not tell a pulse from a residual error that the settling mode left before quiet fell. In the wakeup bench at fast_hot (signoff sim signoff/hoardcount.toml wakeup --corner slow_cold,fast_hot), case late, AOUT sat about 20 mV below its equilibrium after the second hit, quiet stayed low for 2.9 us while the slow loop alone removed it, and fast then followed quiet's chatter 13 times. The wake-up took 14.3 us, against 12.7 us with the take-back alone. The same happened at tt when the handback_hit deck of the bench was run with its 5 fC hit 0.3 us before the hand-back (15.7 us against 13.4 us), whereas with the hit 0.1 or 0.2 us before it the wake-up was about 2 us shorter than with the take-back alone.
 
 The co-simulation is valid for exactly one analysis per ngspice process. A second `tran` in the same run, with or without `reset`, and an `op` before the `tran` both start Icarus without its ports ("mismatched XSPICE/co-simulator input counts: 7/0"), and the outputs then stay at 0 or ngspice stops responding. A bench that needs two runs uses two ngspice processes.
 
