@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic layout test unit signoff count trip levels device quiet-window trim-temperature clean
+.PHONY: all venv logic layout test unit signoff count trip levels device quiet-window trim-temperature crossings clean
 
 all: venv logic
 
@@ -80,6 +80,15 @@ quiet-window: venv
 # thresholds trimmed at 27 C, then read at -40 and 105 C, 30 mismatch samples (doc/trim_temperature.md)
 trim-temperature: venv
 	$(SIGNOFF) sim $(SWEEPS) trim_temperature --corner tt --samples 30
+
+# short bench of each block at the crossings of the ranges that the five corners miss (doc/crossings.md)
+CROSSINGS := sweeps/hoardcount_crossings.toml
+CROSSING_CORNERS := sf_cold_low fs_hot_high fast_hot_low slow_cold_high slow_hot_bcs fast_cold_wcs
+CROSSING_BENCHES := bias stability holder_loop holder_window handback noise gain trip
+
+crossings: venv layout
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0; done; done
 
 clean:
 	rm -rf build
