@@ -29,13 +29,13 @@ $(LOGIC_BUILD)/hc_ctrl_cosim.vvp: $(LOGIC_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s hc_ctrl_cosim -o $@ $(LOGIC_SOURCES)
 
 # drawn blocks, each from its klayout script
-LAYOUTS := build/layout/hc_rc_out.gds
+LAYOUTS := build/layout/hc_rc_out.gds build/layout/hc_holder.gds
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py layout/kit_cells.py
 	klayout -zz -r $<
 
 # measurement package tests, then the whole sign-off run

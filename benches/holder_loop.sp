@@ -43,11 +43,6 @@ foreach mode slow fast
   reset
   op
   set oplot = $curplot
-  let dl = abs(@n.xrc_hld.nr1[l] - @n.xch.xhld.xrinj.nr1[l]) + abs(@n.xrc_hld.nr1[w] - @n.xch.xhld.xrinj.nr1[w])
-  if dl gt 1e-9
-    echo "error: bench copy of xhld.xrinj differs from the circuit"
-    quit 1
-  end
 
   * voltage injection
   alter iv_hld acmag=1
@@ -60,9 +55,23 @@ foreach mode slow fast
   ac dec 40 0.1 10g
   alter ii_hld acmag=0
 
+  * the copy must match the resistor in the circuit, whose instance name a drawn holder does not keep
+  * the transimpedances of both runs give the admittance from inj into SUM, whose real part at the
+  * lowest frequency is -1/r
+  let r = real(v(rc_hld)[0])
+  let zab = v(a_hld)
+  let zbb = v(b_hld)
+  let zaa = v(a_hld) - {$vplot}.a_hld
+  let zba = v(b_hld) - {$vplot}.b_hld
+  let yba = -zba/(zaa*zbb - zab*zba)
+  let r_circuit = -1/real(yba[0])
+  if abs(r_circuit/r - 1) gt 0.02
+    echo "error: bench copy of xhld.xrinj differs from the circuit by more than 2 % in the $mode mode"
+    quit 1
+  end
+
   * return ratios of both runs, combined after Middlebrook
   * a unit norton current stands for a test voltage of r volts
-  let r = real(v(rc_hld)[0])
   let vb = {$vplot}.b_hld
   let tv = (r - vb)/vb
   let id = (v(b_hld) - v(a_hld))/r

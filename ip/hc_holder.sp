@@ -23,8 +23,11 @@ xmcu pc EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; power-down clamp, min
 
 * injection pair into the summing node of the last integrator
 xmit it pc VDD VDD sg13_lv_pmos w=4.8u l=10u ng=4        ; 2.4 uA tail
-xri1 it s1 VSS rppd w=0.5u l=96u                        ; 50 kOhm degeneration, gm about 5 uS and tracks rppd
-xri2 it s2 VSS rppd w=0.5u l=96u                         ; matches xri1
+* each degeneration resistor is two halves in series, interleaved with the other's in one row
+xri1a it ri1 VSS rppd w=0.5u l=47.86u                    ; 50 kOhm degeneration in two halves, gm about 5 uS and tracks rppd
+xri1b ri1 s1 VSS rppd w=0.5u l=47.86u                    ; xri1 half, shorter than 48 um for its own contact heads
+xri2a it ri2 VSS rppd w=0.5u l=47.86u                    ; matches xri1
+xri2b ri2 s2 VSS rppd w=0.5u l=47.86u                    ; xri2 half
 xmi1 inj ch s1 VDD sg13_lv_pmos w=8u l=1u                ; weak inversion at 1 uA
 xmi2 VSS VCM s2 VDD sg13_lv_pmos w=8u l=1u                ; referred to vcm, so ch tracks the mirror levels over the corners
 xmks inj IBC VSS VSS sg13_lv_nmos w=2u l=1u ng=2         ; 0.5 uA sink, two fingers of twenty, puts ch near 0.4 V
@@ -68,7 +71,16 @@ xcrc rc VSS cap_cmim w=8.165u l=8.165u                  ; 100 fF
 xccomp ch fastb cap_cmim w=2.45u l=2.45u                 ; 9 fF, cancels the hand-back step at tt
 
 * integration capacitor, held at VBL in power-down
-xch ch VSS cap_cmim w=81.6u l=81.6u                     ; 10 pF
+xch1 ch VSS cap_cmim w=25.77u l=25.77u                  ; 10 pF in ten 1 pF units of one array
+xch2 ch VSS cap_cmim w=25.77u l=25.77u                  ; ch unit
+xch3 ch VSS cap_cmim w=25.77u l=25.77u                  ; ch unit
+xch4 ch VSS cap_cmim w=25.77u l=25.77u                  ; ch unit
+xch5 ch VSS cap_cmim w=25.77u l=25.77u                  ; ch unit
+xch6 ch VSS cap_cmim w=25.77u l=25.77u                  ; ch unit
+xch7 ch VSS cap_cmim w=25.77u l=25.77u                  ; ch unit
+xch8 ch VSS cap_cmim w=25.77u l=25.77u                  ; ch unit
+xch9 ch VSS cap_cmim w=25.77u l=25.77u                  ; ch unit
+xch10 ch VSS cap_cmim w=25.77u l=25.77u                 ; ch unit
 xmchr ch enb VBL VSS sg13_lv_nmos w=0.3u l=2u            ; long, little off leakage at 105 C
 
 * quiet window
