@@ -146,10 +146,10 @@ def window_n_row():
 
 
 def window_p_row():
-    # each edge's 3:2 pair of 8/2 um units in common centroid between dummies, then clamps and gates
+    # each edge's 2:1 pair of 8/2 um units in common centroid between dummies, then clamps and gates
     tracks, y, rails = band("window_p", "ntap1", 4)
     x = LEFT
-    for tail, drains in [("qt", ["qhb", "qha", "qhb", "qha", "qhb"]), ("qt2", ["qla", "qlb", "qla", "qlb", "qla"])]:
+    for tail, drains in [("qt", ["qhb", "qha", "qhb"]), ("qt2", ["qla", "qlb", "qla"])]:
         x = dummy("pmos", x, y, 8, 2, rails, tracks, 2)
         for drain in drains:
             gate = "VBL" if drain in ("qha", "qla") else "AOUT"
