@@ -107,6 +107,7 @@ def main():
         hc.emit(f"fast_fall_{name}_us", result["fast_fall_us"])
         hc.emit(f"falls_{name}", result["falls"])
         hc.emit(f"timed_out_{name}", int(result["status"]["timed_out"]))
+        hc.emit(f"error_before_fast_{name}_mv", result["error_before_fast_mv"])
         hc.emit(f"error_10us_{name}_mv", abs(result["error_10us_mv"]))
         hc.emit(f"error_end_{name}_mv", result["error_end_mv"])
 
