@@ -38,11 +38,12 @@ module hc_ctrl (
 
   // Quiet crossings while the baseline slews in, or recovers from a hit, last
   // up to about 110 ns, three cycles once synchronised. Ten cycles of quiet
-  // tell a baseline that has arrived from one passing through, and leave the
-  // last 30 cycles of the 40-cycle hold armed. Only quiet after the prst fall
-  // counts, because the release of the preamplifier moves the baseline again.
+  // tell a baseline that has arrived from one passing through. Arming waits
+  // 100 cycles from go, because the release of the preamplifier moves the
+  // baseline again up to 3 us after the prst fall at the slow corners, and a
+  // freeze armed before that left the slow loop alone to remove it.
   localparam logic [5:0] ARM_CYCLES      = 6'd10;
-  localparam logic [8:0] ARM_START       = PRST_CYCLES + {3'd0, ARM_CYCLES};
+  localparam logic [8:0] ARM_START       = 9'd100;
 
   // synchronisers
   logic [1:0] en_sync;

@@ -19,6 +19,7 @@ TIMEOUT_CYCLES = 400
 TAKEBACK_CYCLES = 10
 BIAS_CYCLES = 80
 ARM_CYCLES = 10
+ARM_START = 100
 
 # the gate from quiet to fast, with d_cosim's 1 ns delay and the bridges' edges
 GATE_DELAY = 0.1 * CYCLE
@@ -140,11 +141,12 @@ def test_initial_settling_is_not_frozen():
     figures = run_deck("ctrl_cosim_arming")
     go = figures["go_edge"]
     assert figures["prst_fall"] == at(go, PRST_CYCLES)
-    # quiet highs during prst and shorter than the arm count leave fast at 1
+    # quiet highs during prst, and a 13-cycle high before the arming start, leave fast at 1
     assert figures["fast_unarmed_min"] > 0.9
-    assert figures["fast_freeze"] == at(figures["arming_start"], ARM_CYCLES)
+    assert figures["quiet_dip"] > go + ARM_START * CYCLE
+    assert figures["fast_freeze"] == follows(figures["quiet_dip"])
     assert figures["fast_return"] == follows(figures["quiet_return"])
-    assert figures["handback"] == at(go, SETTLE_CYCLES)
+    assert figures["handback"] == at(figures["return_edge"], QUIET_CYCLES)
     assert figures["ready_rise"] == at(figures["handback"], READY_CYCLES)
     assert figures["timed_out_max"] < 0.1
     assert figures["no_bias_max"] < 0.1

@@ -12,9 +12,9 @@ vrst rst_n 0 pwl(0 0 0.42u 0 0.422u {vdd})
 ven en 0 pwl(0 0 1.02u 0 1.022u {vdd})
 vbiasok biasok 0 pwl(0 0 1.32u 0 1.322u {vdd})
 vquiet quiet 0 pwl(0 0 1.52u 0 1.522u {vdd} 2.32u {vdd} 2.322u 0
-+ 3.02u 0 3.022u {vdd} 3.47u {vdd} 3.472u 0
-+ 4.02u 0 4.022u {vdd} 4.52u {vdd} 4.522u 0
-+ 5.02u 0 5.022u {vdd})
++ 3.02u 0 3.022u {vdd} 3.67u {vdd} 3.672u 0
++ 4.02u 0 4.022u {vdd} 6.82u {vdd} 6.822u 0
++ 7.32u 0 7.322u {vdd})
 vhitl hitl 0 0
 vhith hith 0 0
 
@@ -37,7 +37,7 @@ set num_threads=1
 setcs ROOT = .
 cd $ROOT
 
-tran 1n 10u
+tran 1n 12u
 
 let clk_level = v(clk)/v(vdd)
 let biasok_level = v(biasok)/v(vdd)
@@ -52,9 +52,9 @@ let no_bias_level = v(status1)/v(vdd)
 let biasok_rise = -1
 let go_edge = -1
 let prst_fall = -1
-let quiet_arming_rise = -1
-let arming_start = -1
+let quiet_dip = -1
 let quiet_return = -1
+let return_edge = -1
 let fast_unarmed_min = -1
 let fast_freeze = -1
 let fast_return = -1
@@ -66,9 +66,9 @@ let no_bias_max = -1
 * inputs and the clock edges that take them in
 meas tran biasok_rise when biasok_level=0.5 rise=1
 meas tran go_edge when clk_level=0.5 rise=2 td=$&biasok_rise
-meas tran quiet_arming_rise when quiet_level=0.5 rise=3
-meas tran arming_start when clk_level=0.5 rise=2 td=$&quiet_arming_rise
+meas tran quiet_dip when quiet_level=0.5 fall=3
 meas tran quiet_return when quiet_level=0.5 rise=4
+meas tran return_edge when clk_level=0.5 rise=2 td=$&quiet_return
 
 * outputs
 meas tran prst_fall when prst_level=0.5 fall=1 td=0.5u
@@ -78,13 +78,14 @@ meas tran fast_unarmed_min min fast_level from=0.5u to=$&before_freeze
 meas tran fast_return when fast_level=0.5 rise=1 td=$&fast_freeze
 meas tran handback when fast_level=0.5 fall=1 td=$&fast_return
 meas tran ready_rise when ready_level=0.5 rise=1 td=0.5u
-meas tran timed_out_max max timed_out_level from=0.5u to=10u
-meas tran no_bias_max max no_bias_level from=0.5u to=10u
+meas tran timed_out_max max timed_out_level from=0.5u to=12u
+meas tran no_bias_max max no_bias_level from=0.5u to=12u
 
 echo "go_edge = $&go_edge"
 echo "prst_fall = $&prst_fall"
-echo "arming_start = $&arming_start"
+echo "quiet_dip = $&quiet_dip"
 echo "quiet_return = $&quiet_return"
+echo "return_edge = $&return_edge"
 echo "fast_unarmed_min = $&fast_unarmed_min"
 echo "fast_freeze = $&fast_freeze"
 echo "fast_return = $&fast_return"

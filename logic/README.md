@@ -38,7 +38,7 @@ The sequence runs from go, the AND of the synchronised en and biasok. While go i
 | fast falls (hand-back) | at least 140 cycles (7.0 us) after go rises, and the synchronised quiet has been 1 for 40 consecutive cycles (2 us) | SETTLE_CYCLES, QUIET_CYCLES |
 | fast falls (time-out) | 400 cycles (20 us) after go rises, if quiet has not held by then; timed_out is set on the same edge | TIMEOUT_CYCLES |
 | fast rises (take-back) | the synchronised quiet is 0 on one of the first 10 clock edges (0.5 us) after fast fell, and the time-out has not been reached. The fast output itself rises when the raw quiet returns. | TAKEBACK_CYCLES |
-| freeze is armed | the synchronised quiet has been 1 for 10 consecutive cycles (0.5 us) while the fast flop is 1, and at least 10 cycles have passed since the prst fall (26 since go) | ARM_CYCLES |
+| freeze is armed | the synchronised quiet has been 1 for 10 consecutive cycles (0.5 us) while the fast flop is 1, and at least 100 cycles (5 us) have passed since go | ARM_CYCLES, ARM_START |
 | fast follows quiet | from the arming edge until go falls, fast is 0 while the raw quiet input is 0 | |
 | ready rises | 20 cycles (1 us) after fast falls | READY_CYCLES |
 | no_bias is set | 80 cycles (4 us) after the synchronised en rises, if the synchronised biasok is still 0 | BIAS_CYCLES |
@@ -63,7 +63,7 @@ The settling mode integrates whatever AOUT does, so a pulse that passes while fa
 
 with quiet taken straight from the input. A pulse that leaves the quiet window drops fast within a gate delay instead of the two synchroniser cycles, and fast returns with quiet. The settling mode then removes the little that the slow mode took. The hold count still restarts on the synchronised quiet, so the hand-back waits until quiet has held for 2 us after the pulse. freeze_armed is cleared only when go falls and by rst_n.
 
-The freeze must stay off during the initial settling, when quiet is low because the baseline is still far away and fast must stay 1. It is armed once the synchronised quiet has held for 10 cycles while the fast flop is 1. Crossings of the window while the baseline slews in, or recovers from a hit, last up to about 110 ns (wakeup bench at tt, signoff sim signoff/hoardcount.toml wakeup --corner tt), which is three cycles once synchronised. Ten cycles are thus clear of such crossings and still arm the freeze 30 cycles before the earliest hand-back. The 10 cycles must all follow the prst fall, because the preamplifier's release moves the baseline again and that step must be settled with fast at 1.
+The freeze must stay off during the initial settling, when quiet is low because the baseline is still far away and fast must stay 1. It is armed once the synchronised quiet has held for 10 cycles while the fast flop is 1. Crossings of the window while the baseline slews in, or recovers from a hit, last up to about 110 ns (wakeup bench at tt, signoff sim signoff/hoardcount.toml wakeup --corner tt), which is three cycles once synchronised. Ten cycles are thus clear of such crossings. Arming also waits for 100 cycles after go, 40 cycles before the earliest hand-back, because the preamplifier's release moves the baseline again up to 3 us after the prst fall at the slow corners. With arming allowed 10 cycles after the prst fall, a 100 us supply ramp at slow_cold armed the freeze before that step arrived, the slow loop was left to remove it, and the wake-up timed out (startup bench).
 
 The path from the quiet input to the fast output has no clock, on purpose. It is a false path for timing, and fast can carry a pulse as short as a quiet glitch, which pauses the settling mode for no longer than that. The freeze starts only when quiet has left the window, and quiet falls some 0.1 to 0.2 us after AOUT passes 15 mV from its equilibrium (same run), so the settling mode still integrates the start of a pulse.
 
