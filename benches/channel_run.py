@@ -105,14 +105,39 @@ def run_parallel(folder, decks):
         content = log.read_text()
         if code != 0:
             failures.append(f"ngspice exited {code} on {name}, see {log}")
+        try:
+            checked = without_small_reversals(content)
+        except BenchError as error:
+            failures.append(f"{name}: {error}, see {log}")
+            checked = content
         for marker in ("Error", "Fatal", "aborted", "Timestep too small", "mismatched"):
-            if marker.lower() in content.lower():
+            if marker.lower() in checked.lower():
                 failures.append(f"ngspice reported '{marker}' on {name}, see {log}")
                 break
         logs[name] = content
     if failures:
         raise BenchError("; ".join(failures))
     return logs
+
+
+REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!\s*$", re.M)
+REVERSAL_LIMIT_S = 1e-9
+
+
+def without_small_reversals(log):
+    """The log less the Icarus shim's reports of an ngspice step that went back behind the logic.
+
+    The shim reports every step that ngspice rejects after the logic has passed its start by more
+    than one tick (1 ps here), then waits until ngspice catches up, so the run goes on. A reversal
+    under 1 ns is far inside the 50 ns clock and the 100 ps bridge delays, and is dropped here;
+    a larger one is a failure.
+    """
+    largest = 0.0
+    for ahead, behind in REVERSAL.findall(log):
+        largest = max(largest, float(ahead) - float(behind))
+    if largest > REVERSAL_LIMIT_S:
+        raise BenchError(f"the logic ran {largest * 1e9:.2f} ns ahead of a rejected ngspice step")
+    return REVERSAL.sub("", log)
 
 
 def echoed(log, name):

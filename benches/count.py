@@ -73,7 +73,7 @@ def main():
 
     low, high = 0.40, 0.55
     settling = [(3.0e-6, 0.475), (5.5e-6, 0.475)]
-    levels = [low - 0.04, 0.475, high + 0.06, low + 0.02, low - 0.02, high - 0.02, high + 0.02,
+    levels = [low - 0.04, 0.475, high + 0.06, low + 0.03, low - 0.03, high - 0.03, high + 0.03,
               low + 0.05, 0.70, high - 0.04, 0.475]
     hits = [(22e-6 + 6e-6 * k, level) for k, level in enumerate(levels)]
     high_b = VBL + 0.42

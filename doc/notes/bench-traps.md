@@ -7,3 +7,4 @@
 | count bench stopped: "the settling hit at 8.5 us is not clear of ready" | a hit timed close to the earliest hand-back could land either side of READY | the hits before READY are at 3.0 and 5.5 us, before the earliest FAST fall |
 | start-up bench took 11 CPU minutes a corner | the 20 MHz bench clock ran through the whole 100 us ramp while hc_ctrl sat in reset | the clock starts at the end of the ramp, and a falling rst_n edge at 22 ns puts hc_ctrl in reset; 1.7 minutes, same figures |
 | stability bench wrote a stray file, and its measure lines were read as figures | a `>` inside `let` is output redirection in ngspice, and `meas` echoes its own "name = value" line | comparisons use `gt` and `lt`, and measures print to /dev/null with a sentinel value that catches a failed measure |
+| count bench stopped at slow_hot: "the hit at 58 us peaks within the guard band" | after the wake-up the train of hits walks the slow loop's baseline down by up to 20 mV at slow_hot, so a hit placed 20 mV above VTHH from the calibration peaked 2 mV above it | the window run's grazing hits are placed 30 mV from each threshold; the expected count is still judged from the measured peak |
