@@ -158,3 +158,43 @@ The design as built, with its changes from the reviewed plan, was reviewed once 
      - minor
      - The first case is handled: a captured HITH also arms the decision and is cleared when its pulse ends. The second is not tested yet.
      - the logic bench in Icarus, on the pending list.
+
+Review of the first cut
+-----------------------
+
+The first cut met every transistor row at tt, slow_cold and fast_hot on the schematic. It was then read once more and run at the crossings of the range and under mismatch of the holder's two modes. The lock gained two corners (slow_hot and fast_cold) and the row wakeup_mismatch. The cases below were found in that review, and each line gives the fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - run that covers it
+   * - R10
+     - BIASOK stayed low at tt and ff, 1.32 V, -40 C, so the channel never woke. The bias-good detector's pull-downs (0.15/20 um NMOS with their gates at VDD) carried 1 to 2 uA when cold.
+     - blocks wake-up
+     - The pull-downs are copies of a PMOS's off leakage (1 pA at ss -40 C, 54 nA at ff 105 C), and bk1 compares the IBIAS copy with one reference unit, so every compared pair is apart by a factor of 2.2 or more.
+     - bias over 1.08 to 1.32 V and -40 to 105 C at every corner (sweeps configuration); startup, wakeup and count at fast_cold in the sign-off run.
+   * - R11
+     - The QUIET window sat at -33/+11 mV about VBL at tt and had no lower edge at ff 1.32 V 105 C; QUIET was low at the settling equilibrium in 11 of 30 samples at fast_hot.
+     - blocks wake-up under mismatch
+     - Each window edge is a 2:1 PMOS pair of 8/2 um units in weak inversion, whose mirror output drives a replica of the mirror diode loaded by half the tail, so it trips with matched drain voltages at n UT ln 2 from VBL (21 to 25 mV at slow_cold, 28 to 32 mV at tt).
+     - ``make quiet-window`` (30 samples at tt, slow_cold and fast_hot, recorded in doc/quiet_window.md); handback checks QUIET at the settling equilibrium in each sample; the holder's own row holder_window_room on the drawn block.
+   * - R12
+     - The two holder modes settled 1.85 mV apart at fast_hot and up to 4.7 mV apart under mismatch, because the error pair left weak inversion in the settling mode.
+     - blocks wake-up under mismatch
+     - The pair (4/16 um) and its mirror (0.5/8 um) are sized to the same inversion level, so their gm/ID move together when FAST changes the tail (25 nA and 0.8 uA). The mirror is long and narrow because a wide NMOS leaks as much as the slow current at ff 105 C. A 100 fF capacitor slows the cascode replica to the mirror diode's pace, and a 9 fF capacitor from FAST's inverter returns the diode's gate charge to CH.
+     - handback (row wakeup_mismatch, 30 samples at tt, slow_cold and fast_hot on the drawn holder); wakeup prints both equilibria and their difference.
+   * - R13
+     - hc_ctrl had no way out when QUIET or BIASOK never came, and nothing outside could tell.
+     - a dead channel goes unseen
+     - A time-out hands back 400 cycles (20 us) after go; status[0] says the wake-up timed out and status[1] that BIASOK has not come 80 cycles (4 us) after EN. Hits stay uncounted until READY.
+     - the co-simulation tests with QUIET held low and with BIASOK held low; wakeup, count and startup fail a run whose status is set.
+   * - R14
+     - A hit within about 250 ns before the FAST fall is integrated by the settling mode and left for the slow loop.
+     - costs counts after wake-up
+     - hc_ctrl takes the hand-back back when the synchronised QUIET falls within 10 cycles of the fall, and once QUIET has held for 10 cycles (and 100 cycles after go) FAST follows the raw QUIET, so the settling mode stops while a pulse is out of the window. The case is not met: the start of the pulse, before QUIET falls, is still integrated.
+     - wakeup's case handback_hit (a 5 fC hit 0.2 us before the quiet run's FAST fall): 5.7 mV at 10 us at tt against the 3 mV of the wake-up row; on the pending list with its three attempts in the design notes.
