@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic layout test unit signoff count trip levels device quiet-window trim-temperature crossings clean
+.PHONY: all venv logic layout test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch clean
 
 all: venv logic
 
@@ -80,6 +80,10 @@ quiet-window: venv
 # thresholds trimmed at 27 C, then read at -40 and 105 C, 30 mismatch samples (doc/trim_temperature.md)
 trim-temperature: venv
 	$(SIGNOFF) sim $(SWEEPS) trim_temperature --corner tt --samples 30
+
+# peak gain over 30 fixed-seed mismatch samples at fast_cold (doc/gain_mismatch.md)
+gain-mismatch: venv layout
+	$(SIGNOFF) sim $(SWEEPS) gain_mismatch --corner fast_cold --samples 30
 
 # short bench of each block at the crossings of the ranges that the five corners miss (doc/crossings.md)
 CROSSINGS := sweeps/hoardcount_crossings.toml

@@ -19,7 +19,7 @@ SLOPE_POINTS = 5
 # contributor groups by instance path, first match wins
 GROUPS = [
     ("detector", ["xdetector.*"]),
-    ("mf", ["xch.xcsa.xmf.*"]),
+    ("mf", ["xch.xcsa.xmf*"]),
     ("mpz", ["xch.xcsa.xmpz*"]),
     ("csa", ["xch.xcsa.*"]),
     ("rd", ["xch.xcr.xrd.*"]),
@@ -36,6 +36,11 @@ GROUPS = [
 
 # groups that vanish only when a device model stops making noise
 MUST_BE_NOISY = ["detector", "mf", "rd", "rc1_resistors", "rc2_rc_out_resistors"]
+
+# PSP puts the part of the channel noise that is correlated with the induced gate noise on its
+# gate-noise node, so igig carries channel noise too and counts with idid
+CHANNEL_SOURCES = {"idid", "igig", "ididedge"}
+FLICKER_SOURCES = {"flicker"}
 
 
 def logged(log, name):
@@ -102,10 +107,35 @@ def device_densities(plot):
         # inside a subcircuit a device is named type letter, instance path, own name
         parts = device.split(".")
         path = ".".join(parts[1:]) if len(parts) > 1 else device
-        devices[device] = (path, plot[name])
+        devices[device] = (path, name, plot[name])
     if not devices:
         raise hc.MeasurementError(f"{plot.path} holds no device densities, pts_per_summary is missing")
     return devices
+
+
+def source_powers(plot, vectors):
+    """Channel, flicker and other noise power densities of the given devices, from their sources."""
+    kinds = {kind: np.zeros_like(plot.scale) for kind in ("channel", "flicker", "other")}
+    for vector in vectors:
+        total = plot[vector] ** 2
+        found = 0.0
+        for name in plot.names:
+            if not name.startswith(vector + "_"):
+                continue
+            source = name[len(vector) + 1:].split("#")[0]
+            if source in CHANNEL_SOURCES:
+                kind = "channel"
+            elif source in FLICKER_SOURCES:
+                kind = "flicker"
+            else:
+                kind = "other"
+            kinds[kind] = kinds[kind] + plot[name] ** 2
+            found = found + plot[name] ** 2
+        if np.max(np.abs(found - total)) > SUM_TOLERANCE_PCT / 100 * np.max(total):
+            raise hc.MeasurementError(f"the noise sources of {vector} do not add up to its density")
+    if not np.any(kinds["channel"] > 0):
+        raise hc.MeasurementError("no channel noise source found in " + ", ".join(vectors))
+    return kinds
 
 
 def group_of(device, path):
@@ -179,8 +209,11 @@ def main():
 
     # contributors
     grouped = {group: np.zeros_like(total) for group, _ in GROUPS}
-    for device, (path, density) in device_densities(plot).items():
-        grouped[group_of(device, path)] += density**2
+    members = {group: [] for group, _ in GROUPS}
+    for device, (path, vector, density) in device_densities(plot).items():
+        group = group_of(device, path)
+        grouped[group] += density**2
+        members[group].append(vector)
     enc = hc.enc_electrons(noise_rms, gain)
     contributions = {
         group: hc.enc_electrons(hc.integrated_rms(frequency, np.sqrt(power)), gain)
@@ -189,6 +222,11 @@ def main():
     silent = [group for group in MUST_BE_NOISY if contributions[group] <= 0]
     if silent:
         raise hc.MeasurementError(f"no noise in .noise from {', '.join(silent)}")
+    # mf carries the detector's current, so its channel noise is compared with the detector's shot noise
+    mf_split = {
+        kind: hc.enc_electrons(hc.integrated_rms(frequency, np.sqrt(power)), gain)
+        for kind, power in source_powers(plot, members["mf"]).items()
+    }
     sum_check_pct = 100 * (math.sqrt(sum(value**2 for value in contributions.values())) / enc - 1)
     if abs(sum_check_pct) > SUM_TOLERANCE_PCT:
         raise hc.MeasurementError(
@@ -200,6 +238,9 @@ def main():
     hc.emit("noise_rms_uv", noise_rms * 1e6)
     for group, value in contributions.items():
         hc.emit(f"enc_{group}_e", value)
+    hc.emit("enc_mf_channel_e", mf_split["channel"])
+    hc.emit("enc_mf_flicker_e", mf_split["flicker"])
+    hc.emit("mf_channel_over_shot", (mf_split["channel"] / contributions["detector"]) ** 2)
     hc.emit("enc_sum_check_pct", sum_check_pct)
     hc.emit("noise_tail_pct", tail_pct)
 

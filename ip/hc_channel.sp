@@ -14,8 +14,8 @@ xbias VDD VSS EN IBIAS vcm icsa icr irc1 irc2 iout icmpl icmph ihld ihldc BIASOK
 * signal path
 xcsa VDD VSS IN csaout pz icsa PRST EN hc_csa
 xcr VDD VSS pz crout vcm icr EN hc_cr
-xrc1 VDD VSS crout rc1out vcm irc1 EN hc_rc rin=50k rf=130k c=1.077p
-xrc2 VDD VSS rc1out rc2out vcm irc2 EN hc_rc rin=100k rf=150k c=0.933p
+xrc1 VDD VSS crout rc1out vcm irc1 EN hc_rc rin=33k rf=54.7k c=2.468p
+xrc2 VDD VSS rc1out rc2out vcm irc2 EN hc_rc rin=50k rf=73.2k c=1.844p
 xout VDD VSS rc2out AOUT sum vcm iout EN hc_rc_out
 
 * baseline holder and discriminators

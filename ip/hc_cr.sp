@@ -4,9 +4,9 @@
 xmen_p enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u          ; minimum inverter or gate
 xmen_n enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; minimum inverter or gate
 
-* feedback network, tau = 140 ns
-xrd SUM OUT VSS rppd w=0.5u l=404u                     ; rd = 210 kOhm, tau shortened against the opamp delays
-xcd OUT SUM cap_cmim w=21.09u l=21.09u                  ; cd = 667 fF, charge gain 1.5 from cpz
+* feedback network, tau = 135 ns, charge gain 2.35 from the 20 cf units of cpz
+xrd SUM OUT VSS rppd w=0.5u l=305.8u                   ; rd = 159 kOhm, its noise current counts less with the charge gain ahead
+xcd OUT SUM cap_cmim w=23.8u l=23.8u                    ; cd = 850 fF, 10 fC still leaves the output above 0.1 V at fast_hot
 
 * bias from the 5 uA input
 xmb0 IB IB VSS VSS sg13_lv_nmos w=2u l=1u               ; 2.5 uA/um
@@ -16,18 +16,18 @@ xmpd pb pb VDD VDD sg13_lv_pmos w=2.5u l=0.5u           ; 2 uA/um
 xmpu pb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; power-down clamp, minimum size
 
 * first stage, pmos pair for a common mode near 0.4 V
-xmt tail pb VDD VDD sg13_lv_pmos w=4u l=0.5u             ; 8 uA
-xm1 x1 SUM tail VDD sg13_lv_pmos w=32u l=1u              ; weak inversion, low vsg for the common mode at slow_cold, large for flicker
-xm2 x2 VCM tail VDD sg13_lv_pmos w=32u l=1u              ; matches xm1
-xm3 x1 x1 VSS VSS sg13_lv_nmos w=4u l=2u                ; large for flicker, the loads dominate it
-xm4 x2 x1 VSS VSS sg13_lv_nmos w=4u l=2u                 ; matches xm3
+xmt tail pb VDD VDD sg13_lv_pmos w=12u l=0.5u            ; 24 uA, three times the first cut against the pair's thermal noise
+xm1 x1 SUM tail VDD sg13_lv_pmos w=64u l=1u ng=8         ; weak inversion, large for flicker. Fingers of 8 um, because the kit gives a single pmos finger over about 16 um a |vth| up to 0.2 V higher
+xm2 x2 VCM tail VDD sg13_lv_pmos w=64u l=1u ng=8         ; matches xm1
+xm3 x1 x1 VSS VSS sg13_lv_nmos w=12u l=2u               ; 12 uA at the density of xm6
+xm4 x2 x1 VSS VSS sg13_lv_nmos w=12u l=2u                ; matches xm3
 xmxd x2 enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; power-down clamp, minimum size
 
-* second stage, nmos at six times the load density so that the offset is not systematic
-xm6 oa x2 VSS VSS sg13_lv_nmos w=24u l=2u               ; 24 uA, six times the load density
+* second stage, nmos at the load density so that the offset is not systematic
+xm6 oa x2 VSS VSS sg13_lv_nmos w=24u l=2u               ; 24 uA, twice a load
 xm7 oa pb VDD VDD sg13_lv_pmos w=12u l=0.5u              ; 24 uA
 xrz x2 cz VSS rppd w=1u l=20u                           ; about 5 kOhm, zero nulling
-xcc cz oa cap_cmim w=23u l=23u                         ; 0.8 pF miller capacitor
+xcc cz oa cap_cmim w=25.82u l=25.82u                   ; 1 pF miller capacitor, 70 deg or more with the faster pair
 xrout oa OUT VSS rppd w=1u l=0.77u                      ; 200 Ohm, the stability bench opens the loop across it
 xcw OUT VSS cap_cmim w=3.7u l=3.7u                      ; estimated wire load, 20 fF
 .ends hc_cr

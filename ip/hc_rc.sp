@@ -17,18 +17,18 @@ xmpd pb pb VDD VDD sg13_lv_pmos w=2.5u l=0.5u           ; 2 uA/um
 xmpu pb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; power-down clamp, minimum size
 
 * first stage, pmos pair for a common mode near 0.4 V
-xmt tail pb VDD VDD sg13_lv_pmos w=4u l=0.5u             ; 8 uA
-xm1 x1 SUM tail VDD sg13_lv_pmos w=32u l=1u              ; weak inversion, low vsg for the common mode at slow_cold, large for flicker
-xm2 x2 VCM tail VDD sg13_lv_pmos w=32u l=1u              ; matches xm1
-xm3 x1 x1 VSS VSS sg13_lv_nmos w=4u l=2u                ; large for flicker, the loads dominate it
-xm4 x2 x1 VSS VSS sg13_lv_nmos w=4u l=2u                 ; matches xm3
+xmt tail pb VDD VDD sg13_lv_pmos w=12u l=0.5u            ; 24 uA, three times the first cut against the pair's thermal noise
+xm1 x1 SUM tail VDD sg13_lv_pmos w=64u l=1u ng=8         ; weak inversion, large for flicker. Fingers of 8 um, because the kit gives a single pmos finger over about 16 um a |vth| up to 0.2 V higher
+xm2 x2 VCM tail VDD sg13_lv_pmos w=64u l=1u ng=8         ; matches xm1
+xm3 x1 x1 VSS VSS sg13_lv_nmos w=12u l=2u               ; 12 uA at the density of xm6
+xm4 x2 x1 VSS VSS sg13_lv_nmos w=12u l=2u                ; matches xm3
 xmxd x2 enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; power-down clamp, minimum size
 
-* second stage, nmos at six times the load density so that the offset is not systematic
-xm6 oa x2 VSS VSS sg13_lv_nmos w=24u l=2u               ; 24 uA, six times the load density
+* second stage, nmos at the load density so that the offset is not systematic
+xm6 oa x2 VSS VSS sg13_lv_nmos w=24u l=2u               ; 24 uA, twice a load
 xm7 oa pb VDD VDD sg13_lv_pmos w=12u l=0.5u              ; 24 uA
 xrz x2 cz VSS rppd w=1u l=20u                           ; about 5 kOhm, zero nulling
-xcc cz oa cap_cmim w=23u l=23u                         ; 0.8 pF miller capacitor
+xcc cz oa cap_cmim w=25.82u l=25.82u                   ; 1 pF miller capacitor, 70 deg or more with the faster pair
 xrout oa OUT VSS rppd w=1u l=0.77u                      ; 200 Ohm, the stability bench opens the loop across it
 xcw OUT VSS cap_cmim w=3.7u l=3.7u                      ; estimated wire load, 20 fF
 .ends hc_rc

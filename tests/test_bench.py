@@ -65,6 +65,20 @@ def test_corner_must_match(tmp_path, monkeypatch):
         hc.check_corner(tmp_path, -40.0, 1.08)
 
 
+def test_mismatch_sample_of_the_corner_is_accepted(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    (tmp_path / "run.sp").write_text(".lib /kit/models/cornerMOSlv.lib mos_ff_mismatch\n")
+    hc.check_corner(tmp_path, -40.0, 1.32)
+    (tmp_path / "run.sp").write_text(".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch\n")
+    with pytest.raises(hc.MeasurementError, match="ff transistor corner"):
+        hc.check_corner(tmp_path, -40.0, 1.32)
+    (tmp_path / "run.sp").write_text(".lib /kit/models/cornerMOSlv.lib mos_ff_other\n")
+    with pytest.raises(hc.MeasurementError, match="ff transistor corner"):
+        hc.check_corner(tmp_path, -40.0, 1.32)
+
+
 def test_corner_without_environment_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)

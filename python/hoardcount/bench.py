@@ -42,7 +42,8 @@ def check_corner(folder, temperature, supply):
     if process and deck.exists():
         library = PROCESS_LIBRARY.get(process)
         text = deck.read_text()
-        if library is None or not re.search(rf"cornerMOSlv\.lib\s+{library}\b", text):
+        # a mismatch sample loads the kit's mismatch variant of the same corner
+        if library is None or not re.search(rf"cornerMOSlv\.lib\s+{library}(_mismatch)?\b", text):
             raise MeasurementError(f"the deck does not load the {process} transistor corner")
 
 
