@@ -198,3 +198,78 @@ The first cut met every transistor row at tt, slow_cold and fast_hot on the sche
      - costs counts after wake-up
      - hc_ctrl takes the hand-back back when the synchronised QUIET falls within 10 cycles of the fall, and once QUIET has held for 10 cycles (and 100 cycles after go) FAST follows the raw QUIET, so the settling mode stops while a pulse is out of the window. The case is not met: the start of the pulse, before QUIET falls, is still integrated.
      - wakeup's case handback_hit (a 5 fC hit 0.2 us before the quiet run's FAST fall): 5.7 mV at 10 us at tt against the 3 mV of the wake-up row; on the pending list with its three attempts in the design notes.
+   * - R15
+     - ENC was 322 e at ss 1.08 V 105 C. Mf read 1.4 times the detector's shot noise although it carries the same 4 nA.
+     - blocks the ENC row in range
+     - The kit's PMOS card gives 1.85 times 2qI of channel noise in weak inversion, about 1.2 times in moderate inversion, so Mf is two 0.15/30 um units at 2 nA each. The charge gain into the CR stage went from 1.5 to 2.35, the shaper amplifiers' tails from 8 to 24 uA with pairs in 8 um fingers.
+     - noise at every corner with each contributor (the sign-off run, see the README); noise at the six crossings (doc/crossings.md).
+   * - R16
+     - Gain at ff 1.32 V -40 C was 47.5 mV/fC against the 48 limit, and Mf was one device against ten Mpz units.
+     - costs the gain row under mismatch
+     - Mf is two units and Mpz forty units of the same 0.15/30 um device. The spread of gain over the corners follows the peaking time (rppd), 36 to 47 mV/fC.
+     - gain at every corner; ``make gain-mismatch`` (30 samples at fast_cold, doc/gain_mismatch.md).
+   * - lesser
+     - A trim code set at 27 C is off at -40 and 105 C; with the first window the lower QUIET edge vanished at ff 1.32 V 105 C; comments called the holder's pair "weak inversion in both modes".
+     - minor
+     - The trim spread at both ends of the range is recorded. The 2:1 window has both edges at every corner and crossing. Comments and the architecture give the operating points that the runs show.
+     - ``make trim-temperature`` (doc/trim_temperature.md); ``make quiet-window``; wakeup's case "large" (50 fC during settling) prints its error before the hand-back and at 10 us.
+
+Review of the channel after the first cut
+-----------------------------------------
+
+The design as changed above (doc/architecture.md) was reviewed once more against the specification alone, by reading and hand calculation, with the aim of breaking it. The cases below were reported; each line gives what the runs showed or what is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - run that covers it
+   * - B1
+     - With a charge gain of 2.35, the CR stage's output falls by 235 mV at 10 fC from a level 13 mV under VCM, to about 0.05 V where VCM is 0.30 V, and its output NMOS leaves saturation.
+     - could block the linearity row
+     - None made. The gain bench measures the deviation from a straight fit over 0.5 to 10 fC at every corner and the crossings, and it stays far under 2 %.
+     - gain (nonlinearity) at every corner, see the README; gain at the six crossings (doc/crossings.md).
+   * - B2
+     - A hit whose peak stays just inside the QUIET window during the 2 us hold is integrated by the settling mode and handed to the slow loop, some 6 mV at 10 us by hand calculation.
+     - costs margin in use
+     - Not fixed. A quiet test on the error amplifier's own output current, or a hold restarted on HITL, are the candidates.
+     - not run; on the pending list (subwindow_hit).
+   * - B3
+     - The settling loop has 6.2 us, 4.5 time constants, from the PRST fall to the earliest hand-back, and the start error includes CH released from VBL and the preamplifier output falling from VDD through Cpz.
+     - could block the wake-up row at slow_cold
+     - None made. The wake-up row is met at every corner with its start from power-down, and the quiet run's error before the hand-back is printed.
+     - wakeup at every corner (wake_us, error_before_fast_mv), see the README.
+   * - B4
+     - The mirror diode's charge at the hand-back follows temperature, while the 9 fF balancing capacitor's charge follows the supply, so the balance drifts by about 1 mV at AOUT at the ends of the range.
+     - costs margin
+     - None made. The drift was measured at the corners and crossings.
+     - handback in 30 samples at tt, slow_cold and fast_hot (row wakeup_mismatch); handback at the six crossings, nominal (doc/crossings.md).
+   * - B5
+     - The benches add to about 165 CPU minutes, which leaves little room in 30 minutes on 8 cores for layout checks and the model runs still to come.
+     - costs CI time
+     - The longest benches start their independent runs together; pileup runs at a 200 ns step limit with the same figure (5.66 against 5.71 mV at slow_cold).
+     - the whole sign-off run, timed in the README.
+   * - B6
+     - After the time-out, a take-back on a QUIET fall could restart the hold and leave READY unbounded.
+     - minor
+     - None needed: the take-back is refused once the time-out has passed, and FAST then stays 0.
+     - the co-simulation test with a take-back and a time-out (ctrl_cosim_takeback_timeout).
+   * - B7
+     - A HITH captured after READY, from a pulse whose HITL rose just before READY, would block the next window hit.
+     - minor
+     - None needed: a captured HITH arms the decision by itself and is cleared when its pulse ends (case A10 above).
+     - the logic bench in Icarus, on the pending list.
+   * - B8
+     - The block currents of the architecture add to 0.60 mW against the 0.70 mW measured.
+     - minor
+     - The per-block currents were estimates of the first plan and are no longer listed; the power bench gives the measured total.
+     - power at tt.
+   * - B9
+     - By hand calculation the bias-good comparison on bk2 is only 1.8 apart at -40 C.
+     - minor
+     - None needed: the simulated minimum is 2.23 (ss, -40 C, 1.08 V).
+     - bias over 1.08 to 1.32 V and -40 to 105 C at every corner (sweeps configuration).

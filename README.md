@@ -7,7 +7,7 @@ hoardcount is a duty-cycled photon-counting channel for one pixel of a CZT detec
      │                                                      ▲                ├─[hc_comparator + trim]── HITL ──┐
   detector                                      correction current           ├─[hc_comparator + trim]── HITH ──┤
   (bench)                                                   └──[hc_holder]◄──┘                                 ▼
-                                                  FAST ──►        │ QUIET ─────────────────────────► hc_ctrl ─► FAST, PRST, READY, COUNT[15:0]
+                                                  FAST ──►        │ QUIET ─────────────────────────► hc_ctrl ─► FAST, PRST, READY, STATUS, COUNT
                               hc_bias (IBIAS, VCM, constant-gm reference) ─── BIASOK ─────────────────►
 ```
 
@@ -15,27 +15,30 @@ Every block is a hand-written SPICE subcircuit in `ip/`, on sg13_lv transistors,
 
 ## Results
 
-All figures below are schematic figures from the sign-off run `signoff run signoff/hoardcount.toml` of 2026-12-21 (its report is `build/signoff/hoardcount/report.json`), at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). No block is drawn yet.
+All figures below come from the sign-off run `signoff run signoff/hoardcount.toml` made by `.ci/run` on a clean clone on 2026-12-21 (its report is `build/signoff/hoardcount/report.json`). hc_holder and hc_rc_out are drawn, and every channel bench simulates their extracted netlists (capacitance only); the other blocks are schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 105 C, bcs), slow_hot (ss, 1.08 V, 105 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs).
 
-| row | limit | tt | slow_cold | fast_hot | bench |
-|---|---|---|---|---|---|
-| peak gain (mV/fC) | 32 to 48 | 41.7 | 37.7 | 45.0 | gain |
-| nonlinearity, 0.5 to 10 fC (%) | at most 2 | 0.06 | 0.02 | 0.26 | gain |
-| peaking time at 5 fC (ns) | stretch, design value 500 | 519 | 628 | 442 | gain |
-| ENC (e rms), estimate from .noise | at most 300 | 271 | 275 | 274 | noise |
-| wake-up, enable edge to within 3 mV (us) | at most 10 | 7.21 | 7.16 | 7.16 | wakeup |
-| holder phase margin, slow mode (deg) | at least 60 | 88.9 | 89.1 | 89.4 | holder_loop |
-| holder phase margin, settling mode (deg) | at least 60 | 75.7 | 75.3 | 76.7 | holder_loop |
-| baseline shift, 100 pulses of 5 fC at 100 kHz (mV) | at most 25 | 5.5 | 6.0 | 5.0 | pileup |
-| active power (mW) | at most 0.8 at tt | 0.705 | | | power |
-| power-down current (uA) | at most 2 at tt | 0.090 | | | power |
-| count errors, whole channel with hc_ctrl | 0 | 0 | 0 | 0 | count |
-| preamplifier phase margin (deg) | at least 60 | 107.0 | 105.5 | 106.8 | stability |
-| worst shaper stage phase margin (deg) | at least 60 | 87.9 | 90.0 | 83.8 | stability |
-| start-up, ramp end to within 3 mV (us) | at most 20 | 8.06 | 8.06 | 8.06 | startup |
-| threshold spread after trim, low / high (mV sigma, 30 samples) | stretch, at most 2 | 0.57 / 0.67 | | | trim |
+| row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold | bench |
+|---|---|---|---|---|---|---|---|
+| peak gain (mV/fC) | 32 to 48 | 41.6 | 37.9 | 45.1 | 36.3 | 47.1 | gain |
+| nonlinearity, 0.5 to 10 fC (%) | at most 2 | 0.05 | 0.02 | 0.27 | 0.12 | 0.02 | gain |
+| peaking time at 5 fC (ns) | stretch, design value 500 | 489 | 572 | 422 | 615 | 386 | gain |
+| ENC (e rms), schematic estimate from .noise | at most 300 | 216 | 214 | 223 | 249 | 190 | noise |
+| wake-up, enable edge to within 3 mV (us), extracted core | at most 10 | 7.17 | 8.37 | 7.17 | 9.37 | 7.17 | wakeup |
+| holder phase margin, slow mode (deg), extracted core | at least 60 | 87.6 | 87.9 | 87.5 | 88.1 | 86.9 | holder_loop |
+| holder phase margin, settling mode (deg), extracted core | at least 60 | 79.8 | 79.6 | 80.5 | 82.1 | 78.0 | holder_loop |
+| baseline shift, 100 pulses of 5 fC at 100 kHz (mV) | at most 25 | 4.7 | 5.3 | 3.9 | 7.9 | 2.3 | pileup |
+| active power (mW) | at most 0.8 at tt | 0.730 | | | | | power |
+| power-down current (uA) | at most 2 at tt | 0.094 | | | | | power |
+| count errors, whole channel with hc_ctrl | 0 | 0 | 0 | 0 | @CS | @CF | count |
+| hand-back error at 10 us, worst of 30 samples (mV), extracted core | at most 3 | @HT | @HC | @HF | | | handback |
+| preamplifier phase margin (deg) | at least 60 | 109.0 | @PC | 107.5 | 111.8 | @PF | stability |
+| worst shaper stage phase margin (deg) | at least 60 | 81.9 | @SC | 71.1 | 79.7 | @SF | stability |
+| start-up, ramp end to within 3 mV (us) | at most 20 | @U1 | @U2 | @U3 | @U4 | @U5 | startup |
+| threshold spread after trim, low / high (mV sigma, 30 samples) | stretch, at most 2 | @TR | | | | | trim |
 
-Other figures of the same run: the hand-back step is -1.4 mV at tt, -1.5 mV at slow_cold and -0.05 mV at fast_hot, the error 10 us after the enable edge is -0.7, -1.2 and +2.3 mV, and READY rises 9.6, 10.3 and 8.4 us after the enable edge in the count runs (which have hits during settling). The main curves are in `doc/plots/` (`pulse_10fc.png`, `wakeup.png`), drawn from this run by `doc/plots/make_plots.py`.
+Other figures of the same run: the two holder modes settle 0.2 to 1.2 mV apart, the quiet wake-up is within 1.1 mV of the slow loop's equilibrium 10 us after the enable edge at every corner except slow_hot (-2.6 mV), and READY rises 9.7 to 11.9 us after the enable edge in the count runs, which have hits during settling. A 5 fC hit 0.2 us before the hand-back leaves 1.1 to 16.9 mV at 10 us, which misses the wake-up row's 3 mV and stands in the pending list. The drawn blocks sign off on their own: hc_holder (152.4 x 204.4 um) and hc_rc_out (65.7 x 109.1 um) pass DRC and LVS, and their own rows (`signoff run signoff/hc_holder.toml`, `signoff run signoff/hc_rc_out.toml`). The planted faults (a hand-back offset, an integrator's Miller capacitor cut tenfold, a swapped drain in the hc_rc_out layout) are each caught.
+
+The main curves are in `doc/plots/`: the pulses and the wake-up from the first cut (`pulse_10fc.png`, `wakeup.png`, drawn by `doc/plots/make_plots.py` from that run), and the two layouts (`layout_hc_holder.png`, `layout_hc_rc_out.png`, drawn by `doc/plots/layout_png.py` after `make layout`).
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
 
@@ -45,22 +48,26 @@ The sign-off tool `signoff` is required. It is installed on the machines of this
 
 ## Set-up and use
 
-The machine provides ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. The Python measurements need numpy, scipy and pytest, which `.ci/run` installs into a virtual environment of the clone.
+The machine provides ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. The Python measurements need numpy, scipy and pytest, which make installs into a virtual environment of the clone (`build/venv`) before any target that uses them.
 
 | command | what it does |
 |---|---|
-| `make count` | builds hc_ctrl and runs the whole channel with its logic at tt: wake-up from power-down, then hits below, inside and above the window, and prints what it counted |
-| `make test` | builds hc_ctrl, runs the measurement tests and the co-simulation test of hc_ctrl, then the whole sign-off run |
+| `make count` | builds the venv, hc_ctrl and both layouts, runs the whole channel with its logic at tt: wake-up from power-down, then hits below, inside and above the window, and prints what it counted |
+| `make test` | builds everything, runs the measurement tests and the co-simulation tests of hc_ctrl, then the whole sign-off run on every configuration in `signoff/` |
+| `make layout` | draws hc_holder and hc_rc_out into `build/layout/` |
 | `make levels`, `make device` | the level plan and the device figures behind the sizing, at three corners |
-| `make trip` | sweeps each comparator's trip point over the threshold range at three corners (design review R6) |
+| `make trip` | sweeps each comparator's trip point over the threshold range at three corners |
+| `make quiet-window`, `make trim-temperature`, `make gain-mismatch` | mismatch runs of the QUIET window, of the trim read at -40 and 105 C, and of the gain at fast_cold, recorded in `doc/` |
+| `make crossings` | the short bench of each block at six crossings of the ranges that the five corners miss (`doc/crossings.md`) |
 
-`bash .ci/run` is what CI runs: it checks the tools, installs the Python packages and calls `make test`.
+`bash .ci/run` is what CI runs: it checks the tools and calls `make test`.
 
-The whole sign-off run took 16 minutes of wall time on 8 cores (118 CPU minutes), from a clean clone through `.ci/run`. The longest bench is count, about 12 CPU minutes at one corner (a calibration run, then its two counting runs side by side), followed by pileup at about 6 minutes.
+The clean-clone run of `.ci/run` took @CI minutes of wall time on 8 cores, while other design runs shared the machine. The longest benches are count and wakeup, about 9 and 8 CPU minutes at one corner.
 
 ## Documents
 
-- `doc/design_review.rst`: the review cases of the plan and the run that covers each.
+- `doc/architecture.md`: the design as built and its changes from the reviewed plan.
+- `doc/design_review.rst`: the review cases of the plan and of the first cut, and the run that covers each.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
-- `doc/noise.md`, `doc/trip_sweep.md`, `doc/levels.md`, `doc/device.md`: the noise method, the comparator sweep, the level plan and the device figures behind the sizing.
+- `doc/noise.md`, `doc/quiet_window.md`, `doc/trim_temperature.md`, `doc/gain_mismatch.md`, `doc/crossings.md`, `doc/trip_sweep.md`, `doc/levels.md`, `doc/device.md`: the noise method and the recorded sweeps.
 - `logic/README.md`: hc_ctrl's ports, sequence and co-simulation wrapper.
