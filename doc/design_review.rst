@@ -197,7 +197,7 @@ The first cut met every transistor row at tt, slow_cold and fast_hot on the sche
      - A hit within about 250 ns before the FAST fall is integrated by the settling mode and left for the slow loop.
      - costs counts after wake-up
      - hc_ctrl takes the hand-back back when the synchronised QUIET falls within 10 cycles of the fall, and once QUIET has held for 10 cycles (and 100 cycles after go) FAST follows the raw QUIET, so the settling mode stops while a pulse is out of the window. The case is not met: the start of the pulse, before QUIET falls, is still integrated.
-     - wakeup's case handback_hit (a 5 fC hit 0.2 us before the quiet run's FAST fall): 5.7 mV at 10 us at tt against the 3 mV of the wake-up row; on the pending list with its three attempts in the design notes.
+     - wakeup's case handback_hit (a 5 fC hit 0.2 us before the quiet run's FAST fall): 3.1, 10.7, 1.1, 16.9 and 4.5 mV at 10 us at tt, slow_cold, fast_hot, slow_hot and fast_cold in the sign-off run, against the 3 mV of the wake-up row; on the pending list with its attempts in the design notes.
    * - R15
      - ENC was 322 e at ss 1.08 V 105 C. Mf read 1.4 times the detector's shot noise although it carries the same 4 nA.
      - blocks the ENC row in range

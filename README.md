@@ -29,12 +29,12 @@ All figures below come from the sign-off run `signoff run signoff/hoardcount.tom
 | baseline shift, 100 pulses of 5 fC at 100 kHz (mV) | at most 25 | 4.7 | 5.3 | 3.9 | 7.9 | 2.3 | pileup |
 | active power (mW) | at most 0.8 at tt | 0.730 | | | | | power |
 | power-down current (uA) | at most 2 at tt | 0.094 | | | | | power |
-| count errors, whole channel with hc_ctrl | 0 | 0 | 0 | 0 | @CS | @CF | count |
-| hand-back error at 10 us, worst of 30 samples (mV), extracted core | at most 3 | @HT | @HC | @HF | | | handback |
-| preamplifier phase margin (deg) | at least 60 | 109.0 | @PC | 107.5 | 111.8 | @PF | stability |
-| worst shaper stage phase margin (deg) | at least 60 | 81.9 | @SC | 71.1 | 79.7 | @SF | stability |
-| start-up, ramp end to within 3 mV (us) | at most 20 | @U1 | @U2 | @U3 | @U4 | @U5 | startup |
-| threshold spread after trim, low / high (mV sigma, 30 samples) | stretch, at most 2 | @TR | | | | | trim |
+| count errors, whole channel with hc_ctrl | 0 | 0 | 0 | 0 | 0 | 0 | count |
+| hand-back error at 10 us, worst of 30 samples (mV), extracted core | at most 3 | 0.91 | 1.53 | 1.29 | | | handback |
+| preamplifier phase margin (deg) | at least 60 | 109.0 | 109.4 | 107.5 | 111.8 | 106.6 | stability |
+| worst shaper stage phase margin (deg) | at least 60 | 81.9 | 90.2 | 71.1 | 79.7 | 77.7 | stability |
+| start-up, ramp end to within 3 mV (us) | at most 20 | 8.07 | 11.26 | 8.31 | 18.54 | 8.07 | startup |
+| threshold spread after trim, low / high (mV sigma, 30 samples) | stretch, at most 2 | 0.57 / 0.67 | | | | | trim |
 
 Other figures of the same run: the two holder modes settle 0.2 to 1.2 mV apart, the quiet wake-up is within 1.1 mV of the slow loop's equilibrium 10 us after the enable edge at every corner except slow_hot (-2.6 mV), and READY rises 9.7 to 11.9 us after the enable edge in the count runs, which have hits during settling. A 5 fC hit 0.2 us before the hand-back leaves 1.1 to 16.9 mV at 10 us, which misses the wake-up row's 3 mV and stands in the pending list. The drawn blocks sign off on their own: hc_holder (152.4 x 204.4 um) and hc_rc_out (65.7 x 109.1 um) pass DRC and LVS, and their own rows (`signoff run signoff/hc_holder.toml`, `signoff run signoff/hc_rc_out.toml`). The planted faults (a hand-back offset, an integrator's Miller capacitor cut tenfold, a swapped drain in the hc_rc_out layout) are each caught.
 
@@ -62,7 +62,7 @@ The machine provides ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, t
 
 `bash .ci/run` is what CI runs: it checks the tools and calls `make test`.
 
-The clean-clone run of `.ci/run` took @CI minutes of wall time on 8 cores, while other design runs shared the machine. The longest benches are count and wakeup, about 9 and 8 CPU minutes at one corner.
+The clean-clone run of `.ci/run` took 60 minutes of wall time on 8 cores (337 CPU minutes), while other design runs shared the machine, which is over the 30-minute aim and stands in the pending list. The sign-off of the channel took 53 minutes of that, its two planted faults 6 minutes, and the drawn blocks under a minute each.
 
 ## Documents
 

@@ -57,12 +57,12 @@ Each QUIET edge is a 2:1 PMOS pair of 8/2 um units in weak inversion. Its mirror
 
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| slow-mode unity-gain frequency | 20 kHz | 14 kHz | 24 kHz | holder_loop, schematic of the holder |
-| settling-mode unity-gain frequency | 133 kHz | 116 kHz | 140 kHz | holder_loop, schematic of the holder |
+| slow-mode unity-gain frequency | 19 kHz | 14 kHz | 23 kHz | holder_loop in the sign-off run, drawn holder |
+| settling-mode unity-gain frequency | 134 kHz | 117 kHz | 142 kHz | holder_loop in the sign-off run, drawn holder |
 | holder offset in the settling mode, sigma of 30 samples | 3.1 mV | 3.2 mV | 3.0 mV | make quiet-window |
 | least room from the settling level to a window edge, 30 samples | 21 mV | 14 mV | 29 mV | make quiet-window |
 
-The last integrator's pole is at 1.1 MHz at tt and the settling mode sits at about 0.12 of it. A large pulse saturates the error amplifier in the slow mode, so its undershoot is set by the slow tail current (about 5 mV for 5 fC), and a steady rate of pulses shifts the baseline by 2 to 8 mV after 100 pulses (pileup bench).
+The last integrator's pole is at 1.1 MHz at tt and the settling mode sits at about 0.12 of it. A large pulse saturates the error amplifier in the slow mode, so its undershoot is set by the slow tail current (about 5 mV for 5 fC), and a steady rate of pulses shifts the baseline by 2.3 to 7.9 mV after 100 pulses (pileup bench in the sign-off run).
 
 ## Modes and wake-up
 
