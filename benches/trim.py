@@ -113,14 +113,19 @@ def narrow_window(name, code):
     return lines
 
 
+def comparator_text(name, level):
+    """One comparator with its threshold and input ramp over the full window."""
+    (_, start), (_, slow), (stop, end) = ramp(FULL)
+    return COMPARATOR.format(name=name, level=level, tag=name[0], start=level + start,
+                             slow=level + slow, stop=stop, end=level + end)
+
+
+SAVES = " ".join(["v(vdd)"] + [f"v(inp_{n}) v(out_{n})" for n in THRESHOLDS])
+
+
 def build_deck(header, netlist, vdd):
-    comparators = []
-    for name, level in THRESHOLDS.items():
-        (_, start), (_, slow), (stop, end) = ramp(FULL)
-        comparators.append(COMPARATOR.format(
-            name=name, level=level, tag=name[0], start=level + start,
-            slow=level + slow, stop=stop, end=level + end))
-    saves = " ".join(["v(vdd)"] + [f"v(inp_{n}) v(out_{n})" for n in THRESHOLDS])
+    comparators = [comparator_text(name, level) for name, level in THRESHOLDS.items()]
+    saves = SAVES
 
     # code 4 over the full window gives the centre for the other codes
     runs = code_lines(4, vdd) + run_lines(FULL)
@@ -170,16 +175,11 @@ def check_deck(header, netlist, vdd, codes, temperatures):
     """Trip points at other temperatures with the codes chosen at the corner's own."""
     comparators = []
     for name, level in THRESHOLDS.items():
-        (_, start), (_, slow), (stop, end) = ramp(FULL)
-        comparators.append(COMPARATOR.format(
-            name=name, level=level, tag=name[0], start=level + start,
-            slow=level + slow, stop=stop, end=level + end))
-        index = list(THRESHOLDS).index(name)
         # each comparator keeps its own code here, so the shared code sources are replaced
-        comparators[-1] = comparators[-1].replace(" t0 t1 t2 ", f" {name}0 {name}1 {name}2 ")
+        comparators.append(comparator_text(name, level).replace(" t0 t1 t2 ", f" {name}0 {name}1 {name}2 "))
         bits = [(codes[name] >> bit) & 1 for bit in range(3)]
         comparators += [f"vt{name}{bit} {name}{bit} 0 {vdd * value}" for bit, value in enumerate(bits)]
-    saves = " ".join(["v(vdd)"] + [f"v(inp_{n}) v(out_{n})" for n in THRESHOLDS])
+    saves = SAVES
     runs = []
     for temperature in temperatures:
         runs += [f"set temp = {temperature}"] + run_lines(FULL)
