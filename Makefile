@@ -62,9 +62,7 @@ trip: venv
 
 # level plan and device figures behind the sizing (doc/levels.md, doc/device.md)
 levels: venv
-	$(SIGNOFF) sim $(SWEEPS) levels --corner tt
-	$(SIGNOFF) sim $(SWEEPS) levels --corner slow_cold
-	$(SIGNOFF) sim $(SWEEPS) levels --corner fast_hot
+	for corner in tt slow_cold fast_hot slow_hot fast_cold; do $(SIGNOFF) sim $(SWEEPS) levels --corner $$corner || exit 1; done
 
 device: venv
 	$(SIGNOFF) sim $(SWEEPS) device --corner tt

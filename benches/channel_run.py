@@ -63,7 +63,9 @@ vclk clk 0 pulse(0 {{vdd}} {clock_start:g} 2n 2n 23n 50n)
 """
 
 
-def deck(title, header, netlist, thresholds, body, control):
+def deck(title, header, netlist, thresholds, body, control, reltol=1e-4):
+    """A channel deck. A bench that judges counts or a shift of many mV may pass reltol=1e-3, which runs
+    a third faster and moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt."""
     low, high = thresholds
     return f"""{title}
 .include {header}
@@ -72,7 +74,7 @@ def deck(title, header, netlist, thresholds, body, control):
 {bench_text("frontend.sp")}
 .param vthl={low} vthh={high}
 {bench_text("channel.sp")}
-.options method=gear reltol=1e-4
+.options method=gear reltol={reltol:g}
 {body}
 .control
 set num_threads=1

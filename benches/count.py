@@ -4,6 +4,8 @@ import numpy as np
 
 VBL = 0.30
 GUARD_V = 0.004
+CALIBRATION_S = (4e-6, 12e-6)
+SPACING_S = 4e-6
 CODE_FOUR = "vtl0 tl0 0 0\nvtl1 tl1 0 0\nvtl2 tl2 0 {vdd}\nvth0 th0 0 0\nvth1 th1 0 0\nvth2 th2 0 {vdd}\n"
 SAVED = "v(aout) v(ready) v(vdd) v(fast) v(prst) v(quiet) v(hitl) v(hith) v(status0) v(status1) " + " ".join(
     f"v(count{k})" for k in range(cr.COUNT_BITS))
@@ -12,13 +14,14 @@ SAVED = "v(aout) v(ready) v(vdd) v(fast) v(prst) v(quiet) v(hitl) v(hith) v(stat
 def calibrate(folder, header, netlist, supply):
     """Peak against charge at this corner, so that each hit can be placed against a threshold."""
     body = CODE_FOUR + "ven en 0 {vdd}\nvprst prst 0 0\nvfast fast 0 0\n"
-    body += cr.pwl_steps([(10e-6, 2.0), (30e-6, 8.0)])
-    control = "set wr_singlescale\nset wr_vecnames\ntran 5n 50u 0 20n\nwrdata calibration.txt v(aout)"
-    cr.run(folder, "calibration", cr.deck("count calibration", header, netlist, (0.4, 0.55), body, control))
+    body += cr.pwl_steps([(CALIBRATION_S[0], 2.0), (CALIBRATION_S[1], 8.0)])
+    control = "set wr_singlescale\nset wr_vecnames\ntran 5n 16u 0 20n\nwrdata calibration.txt v(aout)"
+    cr.run(folder, "calibration", cr.deck("count calibration", header, netlist, (0.4, 0.55), body, control,
+                                          reltol=1e-3))
     table = hc.read_wrdata(folder / "calibration.txt")
     time, aout = table.scale, table["v(aout)"]
     peaks = [hc.measure_pulse(time, aout, injection=t, stop=t + 3e-6, baseline_start=t - 2e-6)
-             for t in (10e-6, 30e-6)]
+             for t in CALIBRATION_S]
     slope = (peaks[1].amplitude - peaks[0].amplitude) / 6.0
     offset = peaks[0].amplitude - 2.0 * slope
     baseline = peaks[0].baseline
@@ -36,7 +39,7 @@ def case_deck(header, netlist, name, thresholds, settling, hits, calibration, st
     body = CODE_FOUR + "vrst rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})\nven en 0 pwl(0 0 1u 0 1.002u {vdd})\n"
     body += cr.logic_lines() + cr.pwl_steps(steps)
     control = f"set wr_singlescale\nset wr_vecnames\ntran 5n {stop} 0 20n\nwrdata {name}.txt {SAVED}"
-    return cr.deck(f"count {name}", header, netlist, thresholds, body, control)
+    return cr.deck(f"count {name}", header, netlist, thresholds, body, control, reltol=1e-3)
 
 
 def judge(folder, name, thresholds, settling, hits):
@@ -75,13 +78,15 @@ def main():
     settling = [(3.0e-6, 0.475), (5.5e-6, 0.475)]
     levels = [low - 0.04, 0.475, high + 0.06, low + 0.03, low - 0.03, high - 0.03, high + 0.03,
               low + 0.05, 0.70, high - 0.04, 0.475]
-    hits = [(22e-6 + 6e-6 * k, level) for k, level in enumerate(levels)]
+    hits = [(22e-6 + SPACING_S * k, level) for k, level in enumerate(levels)]
     high_b = VBL + 0.42
     levels_b = [high_b + 0.012, 0.60, high_b + 0.02, high_b - 0.02, high_b + 0.03]
-    hits_b = [(16e-6 + 6e-6 * k, level) for k, level in enumerate(levels_b)]
+    hits_b = [(16e-6 + SPACING_S * k, level) for k, level in enumerate(levels_b)]
     cr.run_parallel(folder, [
-        ("window", case_deck(header, netlist, "window", (low, high), settling, hits, calibration, "90u")),
-        ("graze", case_deck(header, netlist, "graze", (low, high_b), [], hits_b, calibration, "48u")),
+        ("window", case_deck(header, netlist, "window", (low, high), settling, hits, calibration,
+                             f"{(hits[-1][0] + 2e-6) * 1e6:g}u")),
+        ("graze", case_deck(header, netlist, "graze", (low, high_b), [], hits_b, calibration,
+                            f"{(hits_b[-1][0] + 2e-6) * 1e6:g}u")),
     ])
     counted_a, expected_a, ready_a = judge(folder, "window", (low, high), settling, hits)
     counted_b, expected_b, ready_b = judge(folder, "graze", (low, high_b), [], hits_b)

@@ -17,7 +17,7 @@ def main():
     control = ("set wr_singlescale\nset wr_vecnames\n"
                f"tran 10n {stop:.6g} 0 200n\nwrdata pileup.txt v(aout) v(temperature) v(vdd)")
     cr.run(folder, "pileup", cr.deck("pileup: 100 pulses of 5 fC at 100 kHz", header, netlist, (0.4, 0.55),
-                                     body, control))
+                                     body, control, reltol=1e-3))
     table = hc.read_wrdata(folder / "pileup.txt")
     time, aout = table.scale, table["v(aout)"]
     hc.check_corner(folder, float(table["v(temperature)"][0]), float(table["v(vdd)"][0]))

@@ -20,5 +20,13 @@ set wr_singlescale
 set wr_vecnames
 tran 10n 40u 0 50n
 wrdata drift.txt v(aout) v(xch.xcsa.pbf) v(xch.xcsa.pb) v(xch.xcsa.f) v(xch.csaout) v(in) v(xch.xcsa.vgf) v(xch.xcsa.gf) v(xch.xcsa.gpz) v(xch.crout) v(xch.xhld.ch)
+meas tran aout_10us find v(aout) at=10u
+meas tran aout_40us find v(aout) at=40u
+meas tran csa_10us find v(xch.csaout) at=10u
+meas tran csa_40us find v(xch.csaout) at=40u
+let aout_drift = (aout_40us - aout_10us)*1000
+let csa_drift = (csa_40us - csa_10us)*1000
+echo "aout_drift_mv = $&aout_drift"
+echo "csa_drift_mv = $&csa_drift"
 .endc
 .end

@@ -6,6 +6,9 @@ EN_S = 1e-6
 TOLERANCE_V = 3e-3
 SPAN = "26u"
 HIT_BEFORE_FALL_S = 0.2e-6
+# a hit in the middle of the 2 us QUIET hold whose peak (15 to 19 mV) stays inside the window at every corner
+SUBWINDOW_BEFORE_FALL_S = 1.0e-6
+SUBWINDOW_FC = 0.4
 CODE_FOUR = "vtl0 tl0 0 0\nvtl1 tl1 0 0\nvtl2 tl2 0 {vdd}\nvth0 th0 0 0\nvth1 th1 0 0\nvth2 th2 0 {vdd}\n"
 SAVED = "v(aout) v(fast) v(prst) v(ready) v(quiet) v(status0) v(status1) v(vdd) v(temperature)"
 
@@ -92,13 +95,15 @@ def main():
     for key in ("wake_us", "fast_fall_us", "error_before_fast_mv", "handback_step_mv", "error_10us_mv"):
         hc.emit(key, quiet[key])
 
-    # a hit just before the hand-back, placed from the quiet run's FAST fall
-    hit_at = quiet["fast_fall_us"] * 1e-6 - HIT_BEFORE_FALL_S
-    name = "handback_hit"
-    cr.run(folder, name, wake_deck(header, netlist, name, [(hit_at, 5.0)]))
-    hc.emit("handback_hit_at_us", hit_at * 1e6)
+    # hits placed from the quiet run's FAST fall
+    fall = quiet["fast_fall_us"] * 1e-6
+    placed = {"handback_hit": (fall - HIT_BEFORE_FALL_S, 5.0),
+              "subwindow": (fall - SUBWINDOW_BEFORE_FALL_S, SUBWINDOW_FC)}
+    cr.run_parallel(folder, [(name, wake_deck(header, netlist, name, [hit])) for name, hit in placed.items()])
+    for name, (time, _) in placed.items():
+        hc.emit(f"{name}_at_us", time * 1e6)
 
-    for name in ("hits", "large", "late", "handback_hit"):
+    for name in ("hits", "large", "late", "handback_hit", "subwindow"):
         result = wake(folder, name, final)
         if result["status"]["no_bias"]:
             raise cr.BenchError(f"{name}: hc_ctrl reports that bias never came")

@@ -27,8 +27,8 @@ xmxd x2 enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; power-down clamp, min
 * second stage, nmos at the load density so that the offset is not systematic
 xm6 oa x2 VSS VSS sg13_lv_nmos w=24u l=2u               ; 24 uA, twice a load
 xm7 oa pb VDD VDD sg13_lv_pmos w=12u l=0.5u              ; 24 uA
-xrz x2 cz VSS rppd w=1u l=20u                           ; about 5 kOhm, zero nulling
-xcc cz oa cap_cmim w=25.82u l=25.82u                   ; 1 pF miller capacitor, 70 deg or more with the faster pair
+xrz x2 cz VSS rppd w=1u l=18u                           ; 4.7 kOhm, just above 1/gm of xm6. At 5.2 kOhm the zero sat under the crossover at ff and -40 C
+xcc cz oa cap_cmim w=31.62u l=31.62u                   ; 1.5 pF, crossover 20 to 65 MHz, clear of the pole at x2
 xrout oa OUT VSS rppd w=1u l=0.77u                      ; 200 Ohm, the stability bench opens the loop across it
 xcw OUT VSS cap_cmim w=3.7u l=3.7u                      ; estimated wire load, 20 fF
 .ends hc_rc

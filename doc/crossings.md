@@ -13,8 +13,8 @@ The five locked corners do not reach every combination of process, supply, tempe
 
 | figure | sf_cold_low | fs_hot_high | fast_hot_low | slow_cold_high | slow_hot_bcs | fast_cold_wcs |
 |---|---|---|---|---|---|---|
-| preamplifier phase margin (deg) | 108.5 | 109.7 | 107.0 | 108.4 | 108.5 | 107.6 |
-| worst shaper stage phase margin (deg) | 84.9 | 77.0 | 69.8 | 80.4 | 68.7 | **57.5** |
+| preamplifier phase margin (deg) | 108.4 | 109.7 | 106.8 | 108.4 | 108.3 | 107.7 |
+| worst shaper stage phase margin (deg) | 90.8 | 87.3 | 80.0 | 93.5 | 78.2 | 91.6 |
 | ENC (e) | 201 | 235 | 224 | 218 | 223 | 222 |
 | gain (mV/fC) | 41.4 | 40.7 | 43.6 | 38.5 | 43.0 | 38.7 |
 | nonlinearity (%) | 0.05 | 0.12 | 0.33 | 0.02 | 0.22 | 0.02 |
@@ -25,4 +25,4 @@ The five locked corners do not reach every combination of process, supply, tempe
 
 Every comparator trip point covered 0.30 to 0.76 V at every crossing (trip bench).
 
-One crossing misses a row: at ff, 1.32 V, -40 C with wcs passives the worst shaper stage (the second integrator) has 57.5 deg of phase margin, under the 60 deg of the shaper stability row. The input pairs of hc_cr and hc_rc were widened and their tails tripled to bring the ENC under its budget, and the margin at this crossing was not looked at after that change; its cause is not investigated yet. The case stands in the pending list until the integrators' compensation is mended.
+The two phase-margin rows come from a third pass of the stability bench on 2026-12-22, after the integrators' compensation was changed. Before that change the second integrator had 57.5 deg at fast_cold_wcs, under the 60 deg of the shaper stability row. Its nulling resistor (5.7 kOhm with wcs passives) stood well above 1/gm of the second stage at -40 C, so the left-half-plane zero fell under the crossover and the loop crossed near 100 MHz, where the pole at the second stage's gate takes the phase. The resistor is now 4.7 kOhm and the Miller capacitor 1.5 pF, which gives every shaper stage at least 78 deg at the five corners and at every crossing.
