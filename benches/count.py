@@ -4,8 +4,8 @@ import numpy as np
 
 VBL = 0.30
 GUARD_V = 0.004
-CALIBRATION_S = (4e-6, 12e-6)
-SPACING_S = 4e-6
+CALIBRATION_S = (4e-6, 24e-6)
+SPACING_S = 6e-6
 CODE_FOUR = "vtl0 tl0 0 0\nvtl1 tl1 0 0\nvtl2 tl2 0 {vdd}\nvth0 th0 0 0\nvth1 th1 0 0\nvth2 th2 0 {vdd}\n"
 SAVED = "v(aout) v(ready) v(vdd) v(fast) v(prst) v(quiet) v(hitl) v(hith) v(status0) v(status1) " + " ".join(
     f"v(count{k})" for k in range(cr.COUNT_BITS))
@@ -15,7 +15,7 @@ def calibrate(folder, header, netlist, supply):
     """Peak against charge at this corner, so that each hit can be placed against a threshold."""
     body = CODE_FOUR + "ven en 0 {vdd}\nvprst prst 0 0\nvfast fast 0 0\n"
     body += cr.pwl_steps([(CALIBRATION_S[0], 2.0), (CALIBRATION_S[1], 8.0)])
-    control = "set wr_singlescale\nset wr_vecnames\ntran 5n 16u 0 20n\nwrdata calibration.txt v(aout)"
+    control = "set wr_singlescale\nset wr_vecnames\ntran 5n 28u 0 20n\nwrdata calibration.txt v(aout)"
     cr.run(folder, "calibration", cr.deck("count calibration", header, netlist, (0.4, 0.55), body, control,
                                           reltol=1e-3))
     table = hc.read_wrdata(folder / "calibration.txt")
@@ -80,7 +80,8 @@ def main():
               low + 0.05, 0.70, high - 0.04, 0.475]
     hits = [(22e-6 + SPACING_S * k, level) for k, level in enumerate(levels)]
     high_b = VBL + 0.42
-    levels_b = [high_b + 0.012, 0.60, high_b + 0.02, high_b - 0.02, high_b + 0.03]
+    # the grazing hits above VTHH come first, before the train walks the slow loop's baseline down
+    levels_b = [high_b + 0.012, high_b + 0.02, high_b - 0.02, 0.60, high_b + 0.03]
     hits_b = [(16e-6 + SPACING_S * k, level) for k, level in enumerate(levels_b)]
     cr.run_parallel(folder, [
         ("window", case_deck(header, netlist, "window", (low, high), settling, hits, calibration,

@@ -251,7 +251,7 @@ The design as changed above (doc/architecture.md) was reviewed once more against
    * - B5
      - The benches add to about 165 CPU minutes, which leaves little room in 30 minutes on 8 cores for layout checks and the model runs still to come.
      - costs CI time
-     - The longest benches start their independent runs together; pileup runs at a 200 ns step limit with the same figure (5.66 against 5.71 mV at slow_cold).
+     - The longest benches start their independent runs together; pileup runs at a 200 ns step limit with the same figure (5.66 against 5.71 mV at slow_cold). Pileup and count run at reltol 1e-3, which moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt and cut pileup from 10 to about 7 CPU minutes a corner. The hand-back fault is aimed at the nominal hand-back row (five runs) instead of the 90 mismatch samples.
      - the whole sign-off run, timed in the README.
    * - B6
      - After the time-out, a take-back on a QUIET fall could restart the hold and leave READY unbounded.

@@ -55,7 +55,7 @@ The machine provides ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, t
 | `make count` | builds the venv, hc_ctrl and both layouts, runs the whole channel with its logic at tt: wake-up from power-down, then hits below, inside and above the window, and prints what it counted |
 | `make test` | builds everything, runs the measurement tests and the co-simulation tests of hc_ctrl, then the whole sign-off run on every configuration in `signoff/` |
 | `make layout` | draws hc_holder and hc_rc_out into `build/layout/` |
-| `make levels`, `make device` | the level plan and the device figures behind the sizing, at three corners |
+| `make levels`, `make device` | the level plan at the five corners and the device figures behind the sizing at three |
 | `make trip` | sweeps each comparator's trip point over the threshold range at three corners |
 | `make quiet-window`, `make trim-temperature`, `make gain-mismatch` | mismatch runs of the QUIET window, of the trim read at -40 and 105 C, and of the gain at fast_cold, recorded in `doc/` |
 | `make crossings` | the short bench of each block at six crossings of the ranges that the five corners miss (`doc/crossings.md`) |
