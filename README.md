@@ -15,28 +15,29 @@ Every block is a hand-written SPICE subcircuit in `ip/`, on sg13_lv transistors,
 
 ## Results
 
-All figures below come from the sign-off run `signoff run signoff/hoardcount.toml` made by `.ci/run` on a clean clone on 2026-12-21 (its report is `build/signoff/hoardcount/report.json`). hc_holder and hc_rc_out are drawn, and every channel bench simulates their extracted netlists (capacitance only); the other blocks are schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 105 C, bcs), slow_hot (ss, 1.08 V, 105 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs).
+All figures below come from the sign-off run `signoff run signoff/hoardcount.toml` made by `.ci/run` on a clean clone on 2026-12-22 (its report is `build/signoff/hoardcount/report.json`). hc_holder and hc_rc_out are drawn, and every channel bench simulates their extracted netlists (capacitance only); the other blocks are schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives), fast_hot (ff, 1.32 V, 105 C, bcs), slow_hot (ss, 1.08 V, 105 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|---|
-| peak gain (mV/fC) | 32 to 48 | 41.6 | 37.9 | 45.1 | 36.3 | 47.1 | gain |
+| peak gain (mV/fC) | 32 to 48 | 41.1 | 37.5 | 44.5 | 35.9 | 46.7 | gain |
 | nonlinearity, 0.5 to 10 fC (%) | at most 2 | 0.05 | 0.02 | 0.27 | 0.12 | 0.02 | gain |
-| peaking time at 5 fC (ns) | stretch, design value 500 | 489 | 572 | 422 | 615 | 386 | gain |
-| ENC (e rms), schematic estimate from .noise | at most 300 | 216 | 214 | 223 | 249 | 190 | noise |
-| wake-up, enable edge to within 3 mV (us), extracted core | at most 10 | 7.17 | 8.37 | 7.17 | 9.37 | 7.17 | wakeup |
+| peaking time at 5 fC (ns) | stretch, design value 500 | 498 | 582 | 431 | 629 | 392 | gain |
+| ENC (e rms), schematic estimate from .noise | at most 300 | 217 | 215 | 224 | 251 | 190 | noise |
+| wake-up, enable edge to within 3 mV (us), extracted core | at most 10 | 7.17 | 8.37 | 7.17 | 9.48 | 7.17 | wakeup |
 | holder phase margin, slow mode (deg), extracted core | at least 60 | 87.6 | 87.9 | 87.5 | 88.1 | 86.9 | holder_loop |
 | holder phase margin, settling mode (deg), extracted core | at least 60 | 79.8 | 79.6 | 80.5 | 82.1 | 78.0 | holder_loop |
-| baseline shift, 100 pulses of 5 fC at 100 kHz (mV) | at most 25 | 4.7 | 5.3 | 3.9 | 7.9 | 2.3 | pileup |
+| baseline shift, 100 pulses of 5 fC at 100 kHz (mV) | at most 25 | 4.7 | 5.3 | 4.0 | 7.9 | 2.3 | pileup |
 | active power (mW) | at most 0.8 at tt | 0.730 | | | | | power |
-| power-down current (uA) | at most 2 at tt | 0.094 | | | | | power |
+| power-down current (uA) | at most 2 at tt | 0.091 | | | | | power |
 | count errors, whole channel with hc_ctrl | 0 | 0 | 0 | 0 | 0 | 0 | count |
 | hand-back error at 10 us, worst of 30 samples (mV), extracted core | at most 3 | 0.91 | 1.53 | 1.29 | | | handback |
-| preamplifier phase margin (deg) | at least 60 | 109.0 | 109.4 | 107.5 | 111.8 | 106.6 | stability |
-| worst shaper stage phase margin (deg) | at least 60 | 81.9 | 90.2 | 71.1 | 79.7 | 77.7 | stability |
-| start-up, ramp end to within 3 mV (us) | at most 20 | 8.07 | 11.26 | 8.31 | 18.54 | 8.07 | startup |
+| hand-back error at 10 us without mismatch (mV), extracted core, own row | at most 3 | 0.35 | 0.59 | 0.10 | 0.18 | 0.21 | handback |
+| preamplifier phase margin (deg) | at least 60 | 109.0 | 109.4 | 107.4 | 111.7 | 106.5 | stability |
+| worst shaper stage phase margin (deg) | at least 60 | 88.6 | 92.7 | 82.1 | 87.9 | 86.8 | stability |
+| start-up, ramp end to within 3 mV (us) | at most 20 | 8.07 | 11.26 | 8.31 | 18.63 | 8.07 | startup |
 | threshold spread after trim, low / high (mV sigma, 30 samples) | stretch, at most 2 | 0.57 / 0.67 | | | | | trim |
 
-Other figures of the same run: the two holder modes settle 0.2 to 1.2 mV apart, the quiet wake-up is within 1.1 mV of the slow loop's equilibrium 10 us after the enable edge at every corner except slow_hot (-2.6 mV), and READY rises 9.7 to 11.9 us after the enable edge in the count runs, which have hits during settling. A 5 fC hit 0.2 us before the hand-back leaves 1.1 to 16.9 mV at 10 us, which misses the wake-up row's 3 mV and stands in the pending list. The drawn blocks sign off on their own: hc_holder (152.4 x 204.4 um) and hc_rc_out (65.7 x 109.1 um) pass DRC and LVS, and their own rows (`signoff run signoff/hc_holder.toml`, `signoff run signoff/hc_rc_out.toml`). The planted faults (a hand-back offset, an integrator's Miller capacitor cut tenfold, a swapped drain in the hc_rc_out layout) are each caught.
+Other figures of the same run: the two holder modes settle 0.2 to 1.2 mV apart, the quiet wake-up is within 1.1 mV of the slow loop's equilibrium 10 us after the enable edge at every corner except slow_hot (-2.7 mV), and READY rises 9.8 to 11.9 us after the enable edge in the count runs, which have hits during settling. Two wake-up cases miss the wake-up row's 3 mV at 10 us and stand in the pending list: a 5 fC hit 0.2 us before the hand-back leaves 1.1 to 16.5 mV, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.7 to 6.5 mV. The drawn blocks sign off on their own: hc_holder (152.4 x 204.4 um) and hc_rc_out (65.7 x 109.1 um) pass DRC and LVS, and their own rows (`signoff run signoff/hc_holder.toml`, `signoff run signoff/hc_rc_out.toml`). The planted faults (a hand-back offset, an integrator's Miller capacitor cut to 0.1 pF, a swapped drain in the hc_rc_out layout) are each caught.
 
 The main curves are in `doc/plots/`: the pulses and the wake-up from the first cut (`pulse_10fc.png`, `wakeup.png`, drawn by `doc/plots/make_plots.py` from that run), and the two layouts (`layout_hc_holder.png`, `layout_hc_rc_out.png`, drawn by `doc/plots/layout_png.py` after `make layout`).
 
@@ -62,7 +63,7 @@ The machine provides ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, t
 
 `bash .ci/run` is what CI runs: it checks the tools and calls `make test`.
 
-The clean-clone run of `.ci/run` took 60 minutes of wall time on 8 cores (337 CPU minutes), while other design runs shared the machine, which is over the 30-minute aim and stands in the pending list. The sign-off of the channel took 53 minutes of that, its two planted faults 6 minutes, and the drawn blocks under a minute each.
+The clean-clone run of `.ci/run` took 54 minutes of wall time on 8 cores (278 CPU minutes), while a holder design run shared the machine, which is over the 30-minute aim and stands in the pending list. The sign-off of the channel took 52 minutes of that, its two planted faults 1.6 minutes, and the drawn blocks under a minute each. The longest bench is wakeup, at 21 to 24 minutes a corner of wall time in that run (six wake-ups of 26 us each with hc_ctrl in the loop).
 
 ## Documents
 
