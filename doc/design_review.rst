@@ -236,7 +236,7 @@ The design as changed above (doc/architecture.md) was reviewed once more against
    * - B2
      - A hit whose peak stays just inside the QUIET window during the 2 us hold is integrated by the settling mode and handed to the slow loop, some 6 mV at 10 us by hand calculation.
      - costs margin in use
-     - Not fixed. A quiet test on the error amplifier's own output current, or a hold restarted on HITL, are the candidates.
+     - Not fixed. Seven designs of a rise edge that compares AOUT with its own average were run (design note on the hit inside the QUIET window). The last met the case at tt and slow_hot but was not adopted, because its trip falls to 0.7 mV over the average in one of 30 samples at slow_cold, within the output noise.
      - wakeup case subwindow at every corner (a 0.4 fC hit 1 us before the FAST fall, QUIET never falls): 2.7 to 6.5 mV at 10 us in the sign-off run of 2026-12-22; on the pending list (subwindow_hit).
    * - B3
      - The settling loop has 6.2 us, 4.5 time constants, from the PRST fall to the earliest hand-back, and the start error includes CH released from VBL and the preamplifier output falling from VDD through Cpz.

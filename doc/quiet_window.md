@@ -13,6 +13,6 @@ The figures below come from `make quiet-window` (30 fixed-seed mismatch samples 
 | least room, lower side | 22.1 | 15.6 | 29.0 |
 | least room, upper side | 21.1 | 14.4 | 30.9 |
 
-Each edge is set by a 2:1 pair in weak inversion, so the window grows with temperature (n UT ln 2). Its narrowest case is slow_cold, where every sample still leaves at least 14 mV between the settling level and an edge, several times the output noise (1.9 mV rms in the noise bench at slow_hot). With the first window (3:2 pairs) and the same error amplifier the least room was 4 mV at slow_cold, too little against the noise, so the pairs were changed.
+Each edge is set by a 2:1 pair in weak inversion, so the window grows with temperature (n UT ln 2). Its narrowest case is slow_cold, where every sample still leaves at least 14 mV between the settling level and an edge, several times the output noise (at most 1.6 mV rms, at fast_hot, in the noise bench of the sign-off run of 2026-12-22). With the first window (3:2 pairs) and the same error amplifier the least room was 4 mV at slow_cold, too little against the noise, so the pairs were changed.
 
 The level shift between modes in this bench holds CH at a fixed level. The channel's own figure, with the hand-back transient and CH at its settled level, is the handback bench's error (row wakeup_mismatch).
