@@ -85,7 +85,7 @@ xmchr ch enb VBL VSS sg13_lv_nmos w=0.3u l=2u            ; long, little off leak
 
 * quiet window
 * Each edge is a 2:1 pmos pair in weak inversion, so it trips where the wider side's excess
-* current n ut ln(2) is cancelled, about 17 mV at -40 C to 27 mV at 105 C from VBL, wide enough
+* current n ut ln(2) is cancelled, about 23 mV at -40 C to 39 mV at 105 C from VBL, wide enough
 * for the holder's own offset (3 mV sigma) and the output noise. The mirror output drives a replica
 * of the mirror diode loaded by half the tail, so each edge trips with both mirror drains at the
 * same voltage and its offset does not move with the supply.

@@ -11,7 +11,7 @@ This document describes the design as built. It replaces the plan of the first d
 | hc_bias | sinks the 5 uA IBIAS from the bench and mirrors it to every block as 5 uA (10 uA to the preamplifier); VCM from an NMOS diode at 10 uA near the preamplifier input density, with 2 pF; a weak-inversion constant-gm reference (1 uA, I = n UT ln 4 / R with R = 52 kOhm rppd) with a start-up circuit, for the holder; BIASOK; opens IBIAS and cuts every current when EN is low |
 | hc_csa | NMOS input (40/0.7 um), PMOS input-branch source (13 units of the 10 uA diode) whose gate is filtered by three long PMOS in triode and 8 pF, bypassed while PRST is high; folded PMOS cascode and degenerated NMOS sink; Cf = 100 fF; Mf = two PMOS units of 0.15/30 um at 2 nA each, in moderate inversion; Mpz = 40 Mf units and Cpz = 20 Cf units; gate bias from a replica of 20 Mf units at 40 nA; PRST closes an NMOS switch across Cf, pulls Mf's gate to ground and parks Mpz's gates at OUT; while EN is low a PMOS pulls the output to VDD, so Mf still feeds the detector leakage | 10 mV/fC |
 | hc_cr | two-stage Miller amplifier (PMOS input pair 64/1 um in eight fingers at 24 uA, NMOS output stage at 24 uA, 1 pF with a nulling resistor); Cpz into a virtual ground at VCM with Rd = 159 kOhm in parallel with Cd = 850 fF | charge gain 2.35, tau 135 ns |
-| hc_rc | the same amplifier, inverting integrator with Rin, Rf and C as instance parameters | RC 1: 33 k, 54.7 k, 2.47 pF, gain 1.66; RC 2: 50 k, 73.2 k, 1.84 pF, gain 1.46 |
+| hc_rc | the same amplifier with 1.5 pF and a 4.7 kOhm nulling resistor, for phase margin at fast and cold; inverting integrator with Rin, Rf and C as instance parameters | RC 1: 33 k, 54.7 k, 2.47 pF, gain 1.66; RC 2: 50 k, 73.2 k, 1.84 pF, gain 1.46 |
 | hc_rc_out | two-stage Miller amplifier (PMOS pair of four 8/1 um units on each side, 8 uA tail); its summing node is a port for the holder; drawn | 100 k, 360 k, 389 fF, gain 3.6, tau 140 ns |
 | hc_holder | error amplifier (PMOS pair 4/16 um, NMOS mirror 0.5/8 um with an output cascode biased by a replica stack) on CH = 10 pF; injection pair (PMOS, 2.4 uA tail, 50 kOhm degeneration, referred to VCM) with a 0.5 uA sink into the summing node of hc_rc_out; QUIET window from two comparators with 2:1 input pairs; drawn | see below |
 | hc_comparator | complementary input pair summed into two PMOS diodes, replica gain stage, output inverter; hysteresis from three switched units after the output; trim from seven switched units on each side plus one fixed unit | hysteresis 8.1 mV, trim 2.5 mV per code at tt |
