@@ -63,7 +63,7 @@ The machine provides ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, t
 
 `bash .ci/run` is what CI runs: it checks the tools and calls `make test`.
 
-The clean-clone run of `.ci/run` took 54 minutes of wall time on 8 cores (278 CPU minutes), while a holder design run shared the machine, which is over the 30-minute aim and stands in the pending list. The sign-off of the channel took 52 minutes of that, its two planted faults 1.6 minutes, and the drawn blocks under a minute each. The longest bench is wakeup, at 21 to 24 minutes a corner of wall time in that run (six wake-ups of 26 us each with hc_ctrl in the loop).
+The clean-clone run of `.ci/run` took 38 minutes of wall time on 8 cores (284 CPU minutes) with nothing else on the machine, which is over the 30-minute aim and stands in the pending list. The sign-off of the channel took 36 minutes of that, its two planted faults 1.3 minutes, and the drawn blocks under a minute each. The longest bench is wakeup, at 12 to 15 minutes a corner of wall time in that run (six wake-ups of 26 us each with hc_ctrl in the loop), followed by count at 13 minutes.
 
 ## Documents
 
