@@ -80,18 +80,19 @@ foreach loop csa cr rc1 rc2 out
   ac dec 40 1 10g
   alter ii_$loop acmag=0
 
-  * the copy must match the resistor in the circuit, which a drawn block renumbers, so it is found
-  * without a name: the transimpedances of both runs give the admittance across the break, whose
-  * real part at 1 Hz is -1/r
-  let r = real(v(rc_$loop)[0])
+  * the resistor in the circuit, which a drawn block renumbers, is found without a name: the
+  * transimpedances of both runs give the admittance across the break, whose real part at 1 Hz is
+  * -1/r. The copy only confirms that the break is the expected resistor, so its bound allows for
+  * the mismatch of a 1 um wide rppd between two draws.
+  let r_copy = real(v(rc_$loop)[0])
   let zab = v(a_$loop)
   let zbb = v(b_$loop)
   let zaa = v(a_$loop) - {$vplot}.a_$loop
   let zba = v(b_$loop) - {$vplot}.b_$loop
   let yba = -zba/(zaa*zbb - zab*zba)
-  let r_circuit = -1/real(yba[0])
-  if abs(r_circuit/r - 1) gt 0.02
-    echo "error: bench copy of the $loop break resistor differs from the circuit by more than 2 %"
+  let r = -1/real(yba[0])
+  if abs(r/r_copy - 1) gt 0.25
+    echo "error: the $loop break resistor differs from its bench copy by more than 25 %"
     quit 1
   end
 

@@ -9,3 +9,4 @@
 | stability bench wrote a stray file, and its measure lines were read as figures | a `>` inside `let` is output redirection in ngspice, and `meas` echoes its own "name = value" line | comparisons use `gt` and `lt`, and measures print to /dev/null with a sentinel value that catches a failed measure |
 | count bench stopped at slow_hot: "the hit at 58 us peaks within the guard band" | after the wake-up the train of hits walks the slow loop's baseline down by up to 20 mV at slow_hot, so a hit placed 20 mV above VTHH from the calibration peaked 2 mV above it | the window run's grazing hits are placed 30 mV from each threshold; the expected count is still judged from the measured peak |
 | count bench stopped at slow_hot: "graze: the hit at 24 us peaks within the guard band" | the hits were moved from 6 to 4 us apart to shorten the runs, and the heavier train walked the slow loop's baseline down by 25 mV over five hits | the hits stay 6 us apart; reltol 1e-3 was kept. A calibration with its two pulses 8 us apart read the gain 1.1 % low for the same reason, so they stay 20 us apart |
+| stability bench refused every mismatch sample: "bench copy of the rc1 break resistor differs from the circuit by more than 2 %" | the bench took the break resistance from its own copy of the 200 Ohm rppd, which draws its own mismatch, and required the circuit's resistor to match it within 2 % | the return ratio uses the resistance measured across the break, and the copy only has to agree within 25 % |
