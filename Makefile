@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic layout test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch clean
+.PHONY: all venv logic logic-bench layout test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch clean
 
 all: venv logic
 
@@ -27,6 +27,11 @@ logic: $(LOGIC_BUILD)/hc_ctrl_cosim.vvp
 $(LOGIC_BUILD)/hc_ctrl_cosim.vvp: $(LOGIC_SOURCES)
 	mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -s hc_ctrl_cosim -o $@ $(LOGIC_SOURCES)
+
+# Icarus testbench and reset test of hc_ctrl, the same run as the sign-off's logic bench
+logic-bench: venv
+	mkdir -p build/logic-bench
+	SIGNOFF_DIR=build/logic-bench python3 benches/logic.py
 
 # drawn blocks, each from its klayout script
 LAYOUTS := build/layout/hc_rc_out.gds build/layout/hc_holder.gds

@@ -143,6 +143,52 @@ signoff replaces `$ROOT` in the deck text with the project root, so the `cd` rea
 | ctrl_cosim_freeze.sp | quiet held from early in settling, a 300 ns dip, then four cycles later a 10 ns dip between two clock edges | fast falls and rises within 5 ns of each quiet edge; the freeze still armed for the second dip; hand-back 40 cycles after the synchronised quiet returns from the first dip, the second not seen by the hold count |
 | ctrl_cosim_arming.sp | quiet low from the start, high for 16 cycles before the prst fall, for 9 cycles after it, then for 10 cycles | fast stays 1 through the first two; fast falls on the edge that arms the freeze and returns with quiet; hand-back on cycle 140 after go |
 
+### Icarus testbench
+
+`benches/logic/hc_ctrl_tb.sv` drives hc_ctrl with a 20 MHz clock from a behavioural model of the analog front end (`benches/logic/hc_frontend_model.sv`). The model holds AOUT as a level in mV about the baseline's equilibrium. Hits are added to it either as CR-RC3 pulses or as square pulses of a given height and width, and the baseline approaches its equilibrium exponentially from each rise of en (60 mV and 300 ns unless a phase sets otherwise). The outputs follow AOUT at once.
+
+| model output | rises | falls |
+|---|---|---|
+| hitl | AOUT above 100 mV | AOUT below 92 mV |
+| hith | AOUT above 250 mV | AOUT below 242 mV |
+| quiet | AOUT within 15 mV of the equilibrium | AOUT 15 mV or more from it |
+
+The hysteresis of 8 mV is that of the comparator testbench at tt (8.1 mV). A CR-RC3 pulse has time constants of 173 ns, so it peaks 519 ns after the hit, and it is followed for 16 time constants. Every stimulus edge lies 0.3 ns off the 1 ns grid, so none falls on a clock edge.
+
+The testbench has a scoreboard of its own. It samples en, biasok and quiet on each rising clock edge and derives from them, with the rules of the wake-up sequence above, the values that fast, prst, ready and status must have after that edge. The outputs are compared with it in the middle of every cycle, and fast is also compared 1 ns after every quiet edge. The hits are grouped from the model's hitl and hith. A hitl pulse counts if it rose while ready was high and hith never rose during it. A hitl rise within 100 ns of the previous fall joins that pulse, one at least 400 ns after it starts a new pulse, and a hit that rose within 5 ns of a ready edge, or between 100 and 400 ns after a fall, can't be decided and fails. The count is compared with the scoreboard once the hits have settled, and each directed case also checks the number that it should add.
+
+| phase | stimulus | checked |
+|---|---|---|
+| normal wake-up | quiet from early in settling; a 20 ns quiet dip between two edges before arming and a 10 ns dip after it | prst fall on edge 16 after go, fast stays 1 on the first dip and follows the second, hand-back on edge 140, ready on edge 160, status 0 |
+| window counting | CR-RC3 hits under the low threshold, grazing it, in the window, grazing the high threshold from either side and above it; square pulses of 20 and 4 ns in the window and 20 ns above it; hith rising in the middle of a pulse and 20 ns before its end; square pulses 450 ns and 30 ns apart; CR-RC3 hits 1.5 us apart | count after each case, and the number of counts that the case adds (1 for each window hit, 1 for the pair 30 ns apart, 0 for the others) |
+| power-down | en falls, then hits | ready 0, prst and fast 1, count kept, hits not counted |
+| hold restart | a 60 mV hit on edge 115 after go | fast frozen while the hit is out of the window, hand-back 40 cycles after the synchronised quiet returns (edge 181); hits before ready and across its edge with hith after it not counted, the next window hit counted; ready 20 cycles after the hand-back |
+| time-out | baseline held at 40 mV | fast fall and timed_out on edge 400, ready on edge 420, a window hit counted, timed_out cleared when en falls |
+| no bias | biasok low, a window hit, then biasok high, then low again | no_bias 80 cycles after the synchronised en, prst and fast 1, ready 0, hit not counted; the sequence from the late biasok with no_bias held; the sequence restarts when biasok falls; no_bias cleared when en falls |
+| take-back | quiet sampled low on edge 8 after the hand-back, then on edge 9 after the second hand-back; a window hit 10 ns after the ready edge | take-back on edge 150 after go, second hand-back on edge 190, no second take-back, ready on edge 210, the hit counted |
+| take-back by a hit | a 140 mV CR-RC3 hit on edge 137 after go | hand-back on edge 140, one take-back within the window, ready 20 cycles after the second hand-back, hit not counted |
+| take-back then time-out | baseline to 40 mV in the take-back window | fast stays 0, timed_out on edge 400, ready on edge 420 |
+| arming | quiet for 16 cycles before the prst fall, from edge 21 to 75, then from edge 95 on; dips between edges after edges 70 (10 ns), 105 and 106 (20 ns) | prst fall on edge 16, the freeze armed on edge 106 and not before, fast follows only the last dip, hand-back on edge 140 |
+| random stream | rst_n, then 300 hits (seed 7411) with heights from 20 to 450 mV, one in four a square pulse of 1 to 400 ns, at random gaps that keep each decision apart | count cleared by rst_n, count against the scoreboard every 50 hits and at the end, each class of hit present more than 20 times |
+| saturation | rst_n, then 65540 square window pulses of 20 ns, 10 cycles apart | count of 65534 after 65534 hits, 65535 after 65535 and after 65540, count never falls, kept through power-down, cleared by rst_n |
+
+Edges are counted from the edge on which go rises. Every check that fails prints a line starting with FAIL, and the last line gives the number of checks and failures. A check that can't be decided, a stimulus that can't be placed and a phase that did not run count as failures, and a watchdog at 100 ms of simulated time ends a stuck run with a failure.
+
+### Reset test
+
+`benches/logic/hc_ctrl_reset_tb.sv` starts with rst_n at 0 and every other input, the clock included, unknown. At each check every output bit must be 0 or 1 and equal to its reset value (fast = 1, prst = 1, ready = 0, status = 0, count = 0). The checks are made after the first and the fourth clock edge with the inputs unknown, after each of eight edges with random inputs, and on eight edges after the release with en low. Then hc_ctrl is brought up three times, to a count of 3, to a time-out and to no_bias, and rst_n is asserted between two edges with the inputs unknown. The outputs are checked 1 ns after the falling edge of rst_n, three edges later, after two more edges with random inputs and after the release. A last case asserts rst_n with the clock unknown. The test counts the unknown output bits and the wrong values separately. Because reset is edge-triggered in simulation, a run that starts with rst_n at 0 sees unknown outputs until the first clock edge (see the wake-up sequence), so the first check follows that edge.
+
+### Running the Icarus benches
+
+`make logic-bench` compiles hc_ctrl with each testbench using the `iverilog` first on the path and runs them with vvp in `build/logic-bench`. In the sign-off, the command bench `logic` does the same in its run folder and prints two figures.
+
+| figure | value |
+|---|---|
+| logic.failures | failed checks of the testbench, plus wrong reset values |
+| logic.reset_unknown_outputs | unknown output bits in the reset test |
+
+The bench exits with an error when the `iverilog` on the path is older than release 13 (release 12 refuses the testbenches), when a compilation or a run fails, or when a summary line is missing or can't be read. The row logic_bench holds logic.failures to 0 and logic_reset holds logic.reset_unknown_outputs to 0, both at tt only. `signoff sim signoff/hoardcount.toml logic --corner tt` gave 211 checks with 0 failures, and 35 reset checks with 0 unknown bits and 0 wrong values, in 34 s of wall time. The planted fault logic_takeback_window accepts a take-back on the 11th edge after the hand-back, and the take-back phase fails on it.
+
 ## Limitations
 
 The freeze does not tell a pulse from a residual error that the settling mode left before quiet fell. In the wakeup bench at fast_hot (signoff sim signoff/hoardcount.toml wakeup --corner slow_cold,fast_hot), case late, AOUT sat about 20 mV below its equilibrium after the second hit, quiet stayed low for 2.9 us while the slow loop alone removed it, and fast then followed quiet's chatter 13 times. The wake-up took 14.3 us, against 12.7 us with the take-back alone. The same happened at tt when the handback_hit deck of the bench was run with its 5 fC hit 0.3 us before the hand-back (15.7 us against 13.4 us), whereas with the hit 0.1 or 0.2 us before it the wake-up was about 2 us shorter than with the take-back alone.
