@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic logic-bench layout test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch clean
+.PHONY: all venv logic logic-bench layout flow test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch clean
 
 all: venv logic
 
@@ -42,6 +42,10 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.py layout/kit_cells.py
 	klayout -zz -r $<
+
+# hc_ctrl through the OpenROAD flow into build/flow, with its slack, violations and area
+flow: venv
+	python3 benches/flow.py build
 
 # measurement package tests, then the whole sign-off run
 test: venv logic unit signoff
