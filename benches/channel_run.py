@@ -12,6 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "logic" / "hc_ctrl_cosim.vvp"
 BLOCKS = ["hc_bias", "hc_csa", "hc_cr", "hc_rc", "hc_rc_out", "hc_holder", "hc_comparator"]
 COUNT_BITS = 16
+# The clock reaches hc_ctrl alone, so it is a digital source. An analog clock behind a bridge gave the logic
+# the same edges, but its two breakpoints every 25 ns doubled the CPU time of a channel run.
+CLOCK_PERIOD_S = 50e-9
+CLOCK_EDGE_S = 1e-9
+# largest time step of a run with the logic in the loop, which bounds how far the logic can run ahead
+# of a step that ngspice rejects
+LOGIC_MAX_STEP = "5n"
 # hc_ctrl status bits, msb first as the wrapper's output vector carries them
 STATUS_BITS = ("no_bias", "timed_out")
 
@@ -44,22 +51,30 @@ def bench_text(name):
 
 
 def logic_lines(clock_start=0.0):
-    """hc_ctrl in d_cosim, from the .vvp that make logic builds, with a 20 MHz bench clock from clock_start on."""
+    """hc_ctrl in d_cosim, from the .vvp that make logic builds, with a 20 MHz bench clock whose rising edges
+    reach the logic 1.1 ns after clock_start and every 50 ns from there."""
     if not VVP.exists():
         raise BenchError(f"{VVP} is missing, run make logic first")
     status = [f"status{k}" for k in range(len(STATUS_BITS) - 1, -1, -1)]
     outputs = status + ["fast", "prst", "ready"] + [f"count{k}" for k in range(COUNT_BITS - 1, -1, -1)]
     digital = " ".join(f"d_{name}" for name in outputs)
     analog = " ".join(outputs)
+    # d_osc rises where its phase passes 180 degrees, so the clock starts low and rises 1 ns after
+    # clock_start, then the bridge-like delay of 100 ps
+    first_rise = (clock_start + CLOCK_EDGE_S) % CLOCK_PERIOD_S
+    phase = (180.0 - 360.0 * first_rise / CLOCK_PERIOD_S) % 360.0
     return f"""
-actrl_in [clk rst_n en biasok quiet hitl hith]
-+ [d_clk d_rst_n d_en d_biasok d_quiet d_hitl d_hith] hc_ctrl_in
+actrl_in [rst_n en biasok quiet hitl hith]
++ [d_rst_n d_en d_biasok d_quiet d_hitl d_hith] hc_ctrl_in
 actrl [d_clk d_rst_n d_en d_biasok d_quiet d_hitl d_hith] [{digital}] hc_ctrl_cosim
 actrl_out [{digital}] [{analog}] hc_ctrl_out
 .model hc_ctrl_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p
 .model hc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=1n
 .model hc_ctrl_out dac_bridge out_low=0 out_high={{vdd}} t_rise=2n t_fall=2n
-vclk clk 0 pulse(0 {{vdd}} {clock_start:g} 2n 2n 23n 50n)
+aclk clock_control d_clk hc_clock
+vclock_control clock_control 0 0.5
+.model hc_clock d_osc cntl_array=[0 1] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase={phase:.6f}
++ rise_delay=100p fall_delay=100p
 """
 
 
@@ -123,16 +138,19 @@ def run_parallel(folder, decks):
 
 
 REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!\s*$", re.M)
-REVERSAL_LIMIT_S = 1e-9
+REVERSAL_LIMIT_S = 5e-9
 
 
 def without_small_reversals(log):
     """The log less the Icarus shim's reports of an ngspice step that went back behind the logic.
 
     The shim reports every step that ngspice rejects after the logic has passed its start by more
-    than one tick (1 ps here), then waits until ngspice catches up, so the run goes on. A reversal
-    under 1 ns is far inside the 50 ns clock and the 100 ps bridge delays, and is dropped here;
-    a larger one is a failure.
+    than one tick (1 ps here), then waits until ngspice catches up, so the run goes on. An input
+    edge inside the rejected span reaches the logic late by at most the span. hc_ctrl samples its
+    inputs on a 50 ns clock or through capture flops whose result is synchronised, and the raw QUIET
+    path to FAST moves by the same few ns against a settling time constant of 1.2 us. The decks with
+    the logic cap the step at LOGIC_MAX_STEP, which bounds the span; a span over 5 ns, a tenth of the
+    clock period, fails the run.
     """
     largest = 0.0
     for ahead, behind in REVERSAL.findall(log):

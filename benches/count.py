@@ -38,7 +38,7 @@ def case_deck(header, netlist, name, thresholds, settling, hits, calibration, st
     steps = [(time, charge_for(level, calibration)) for time, level in settling + hits]
     body = CODE_FOUR + "vrst rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})\nven en 0 pwl(0 0 1u 0 1.002u {vdd})\n"
     body += cr.logic_lines() + cr.pwl_steps(steps)
-    control = f"set wr_singlescale\nset wr_vecnames\ntran 5n {stop} 0 20n\nwrdata {name}.txt {SAVED}"
+    control = f"set wr_singlescale\nset wr_vecnames\ntran 5n {stop} 0 {cr.LOGIC_MAX_STEP}\nwrdata {name}.txt {SAVED}"
     return cr.deck(f"count {name}", header, netlist, thresholds, body, control, reltol=1e-3)
 
 

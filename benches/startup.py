@@ -6,7 +6,7 @@ START_S = 1e-6
 TOLERANCE_V = 3e-3
 RAMPS_S = (10e-6, 100e-6)
 AFTER_S = 22e-6
-# the clock starts with the supply in range, and a falling rst_n edge puts hc_ctrl in reset without it
+# a falling rst_n edge puts hc_ctrl in reset early in the ramp, so the clock may run from the start
 RESET = "vrst rst_n 0 pwl(0 {{vdd}} 20n {{vdd}} 22n 0 {release:g} 0 {release_edge:g} {{vdd}})\n"
 CODE_FOUR = "vtl0 tl0 0 0\nvtl1 tl1 0 0\nvtl2 tl2 0 {vdd}\nvth0 th0 0 0\nvth1 th1 0 0\nvth2 th2 0 {vdd}\n"
 
@@ -29,7 +29,7 @@ def ramp_deck(header, netlist, ramp_s):
     text = cr.deck(f"startup {name}", header, netlist, (0.4, 0.55),
                    CODE_FOUR + "ven en vdd 0\n" + RESET.format(release=end + 1e-6, release_edge=end + 1.002e-6)
                    + cr.logic_lines(clock_start=end) + "vq qsrc 0 0\n",
-                   f"set wr_singlescale\nset wr_vecnames\ntran 10n {end + AFTER_S:g} 0 50n\n"
+                   f"set wr_singlescale\nset wr_vecnames\ntran 10n {end + AFTER_S:g} 0 {cr.LOGIC_MAX_STEP}\n"
                    f"wrdata {name}.txt v(aout) v(fast) v(ready) v(status0) v(status1) v(vdd) v(temperature)")
     for line in ("vbench vbench 0 {vdd}", "vdd vdd 0 {vdd}"):
         if line not in text:

@@ -110,7 +110,7 @@ The figures of the sign-off run are in the README.
 | power | active then power-down, one transient | 0.5 min |
 | count | calibration; wake-up with hc_ctrl and hits before READY, below, inside and above the window, grazing each threshold; a second run with VTHH = VBL + 420 mV | 9 min |
 | stability | preamplifier and the four shaper loops, each broken in place | 0.4 min |
-| startup | operating-point reference; 10 us and 100 us supply ramps with EN high and hc_ctrl, the clock starting at the end of the ramp | 3 min |
+| startup | operating-point reference; 10 us and 100 us supply ramps with EN high and hc_ctrl, held in reset until 1 us after the ramp | 3 min |
 | trim | per mismatch sample, trip points at every code and the trim choice | 0.15 min a sample |
 
 ## Changes from the reviewed plan

@@ -59,3 +59,12 @@ The line is a least-squares fit (`scipy.stats.linregress`), and `gain` is its sl
 `sense` must be given as `"largest"` or `"smallest"`. A NaN raises `MeasurementError`, and when several items share the worst value all of them are listed in `ties` and a `TieWarning` is issued.
 
 A falling S-curve counts every pulse at thresholds well below its mean, as in a threshold scan over pulses of one charge. The scan must cross half the counts and must run in the direction asked for, otherwise `MeasurementError` is raised.
+
+## Icarus testbench summaries
+
+| function | returns |
+| --- | --- |
+| `logic.read_bench_summary(text)` | `BenchSummary(checks, failures)` from the output of hc_ctrl's self-checking testbench |
+| `logic.read_reset_summary(text)` | `ResetSummary(checks, unknown_bits, wrong_values)` from the output of the reset test |
+
+Each testbench ends with one summary line and prints a line starting with `FAIL` for every failed check. A missing, repeated or unreadable summary line, a summary with no checks, and a failure count that differs from the number of `FAIL` lines raise `MeasurementError`.
