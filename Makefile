@@ -9,9 +9,9 @@ VENV := build/venv
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic logic-bench layout flow test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch clean
+.PHONY: all venv logic logic-bench model layout flow test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch clean
 
-all: venv logic
+all: venv logic model
 
 # measurement package and its test runner, in a venv of the clone
 venv: $(VENV)/installed
@@ -32,6 +32,13 @@ $(LOGIC_BUILD)/hc_ctrl_cosim.vvp: $(LOGIC_SOURCES)
 logic-bench: venv
 	mkdir -p build/logic-bench
 	SIGNOFF_DIR=build/logic-bench python3 benches/logic.py
+
+# chain model for the model benches, loaded through [spice] osdi
+model: build/model/hc_chain.osdi
+
+build/model/hc_chain.osdi: model/hc_chain.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn blocks, each from its klayout script
 LAYOUTS := build/layout/hc_rc_out.gds build/layout/hc_holder.gds
@@ -56,7 +63,7 @@ unit: venv logic
 # every configuration in signoff/, the channel first; a failure stops nothing, but fails the target
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
-signoff: venv logic layout
+signoff: venv logic model layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # the channel at typical, with its logic, and what it counted

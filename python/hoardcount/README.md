@@ -60,6 +60,24 @@ The line is a least-squares fit (`scipy.stats.linregress`), and `gain` is its sl
 
 A falling S-curve counts every pulse at thresholds well below its mean, as in a threshold scan over pulses of one charge. The scan must cross half the counts and must run in the direction asked for, otherwise `MeasurementError` is raised.
 
+## Chain model parameters and counting
+
+| function | returns |
+| --- | --- |
+| `fit_integrator(time, stimulus, response, start, stop)` | `StageFit(gain, tau, second_tau, residual_pct)` of an inverting stage, response = -gain / (1 + s tau) * stimulus |
+| `fit_charge_step(time, charge, response, start, stop, inverting=False)` | `StageFit` of response = gain s tau / ((1 + s tau)(1 + s second_tau)) * charge, gain in V/C and negated when inverting |
+| `fit_recovery(time, values, start, stop)` | `Recovery(tau, amplitude, final)` of an exponential settling |
+| `slope(time, values, start, stop)` | least-squares slope in units per second |
+| `edges(time, values, level)` | arrays of the rising and of the falling crossings of level |
+| `trip_points(time, stimulus, output, level)` | stimulus at the output's rise and at its fall, for a ramp up then down |
+| `window_pulses(time, low, high, level)` | `(rise, fall, counted)` of each low pulse, counted when high did not rise during it |
+| `count_window_hits(time, low, high, level)` | the number of counted low pulses |
+| `counted_fraction(time, low, injections, window, level)` | share of the injections followed by a rising edge of low within window |
+| `lost_percent(injected, counted)` | 100 (injected - counted) / injected |
+| `noise_sigma(rms_target, frequency, transfer, sample_time)` | standard deviation of a held white source that gives rms_target through transfer |
+
+Stimulus and response are given from their own baselines. The stage fits run a least-squares fit of the linear system on a uniform grid of the window, started from moment estimates and from spreads of them, and raise `MeasurementError` when the response has the wrong sign, when the fit leaves more than 5 % rms of the response's peak, or when the window lies outside the record. `window_pulses` raises when a low pulse is cut by an end of the record.
+
 ## Icarus testbench summaries
 
 | function | returns |
