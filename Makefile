@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic logic-bench model layout flow test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch clean
+.PHONY: all venv logic logic-bench model layout flow test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch power-blocks clean
 
 all: venv logic model
 
@@ -98,6 +98,10 @@ trim-temperature: venv
 # peak gain over 30 fixed-seed mismatch samples at fast_cold (doc/gain_mismatch.md)
 gain-mismatch: venv layout
 	$(SIGNOFF) sim $(SWEEPS) gain_mismatch --corner fast_cold --samples 30
+
+# supply power of each block in the active mode at the five corners (doc/power_blocks.md)
+power-blocks: venv
+	for corner in tt slow_cold fast_hot slow_hot fast_cold; do $(SIGNOFF) sim $(SWEEPS) power_blocks --corner $$corner || exit 1; done
 
 # short bench of each block at the crossings of the ranges that the five corners miss (doc/crossings.md)
 CROSSINGS := sweeps/hoardcount_crossings.toml
