@@ -79,6 +79,7 @@ foreach mode slow fast
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  wrdata holder_loop_{$mode}.txt tdb tph
 
   let n = length(tdb)
   if tdb[0] le 0
