@@ -9,6 +9,20 @@ STEPS_S = [10e-6 + 20e-6 * k for k in range(6)]
 BLOCKS = ["hc_bias", "hc_csa", "hc_cr", "hc_rc", "hc_rc_out", "hc_holder", "hc_comparator"]
 
 
+def read_trace(folder):
+    trace = hc.read_wrdata(folder / "gain_aout.txt", names=["v(aout)"])
+    return trace.scale, trace["v(aout)"]
+
+
+def measure_pulses(time, aout):
+    return [hc.measure_pulse(time, aout, injection=step, stop=step + 3e-6, baseline_start=step - 2e-6)
+            for step in STEPS_S]
+
+
+def fit_peaks(pulses):
+    return hc.fit_linearity(np.array(CHARGES_FC), np.array([pulse.amplitude * 1e3 for pulse in pulses]))
+
+
 def main():
     folder = hc.run_directory()
     log = (folder / "run.log").read_text()
@@ -17,16 +31,12 @@ def main():
     hc.check_corner(folder, temperature, supply)
     hc.check_transistors(folder, BLOCKS)
 
-    trace = hc.read_wrdata(folder / "gain_aout.txt", names=["v(aout)"])
-    time, aout = trace.scale, trace["v(aout)"]
-    peaks = []
-    for charge, step in zip(CHARGES_FC, STEPS_S):
-        pulse = hc.measure_pulse(time, aout, injection=step, stop=step + 3e-6, baseline_start=step - 2e-6)
-        peaks.append(pulse.amplitude * 1e3)
-        if charge == 5.0:
-            hc.emit("peaking_ns", pulse.peaking_time * 1e9)
-            hc.emit("peak_5fc_mv", pulse.amplitude * 1e3)
-    fit = hc.fit_linearity(np.array(CHARGES_FC), np.array(peaks))
+    time, aout = read_trace(folder)
+    pulses = measure_pulses(time, aout)
+    five = pulses[CHARGES_FC.index(5.0)]
+    hc.emit("peaking_ns", five.peaking_time * 1e9)
+    hc.emit("peak_5fc_mv", five.amplitude * 1e3)
+    fit = fit_peaks(pulses)
     hc.emit("gain_mv_per_fc", fit.gain)
     hc.emit("nonlinearity_pct", fit.nonlinearity_percent)
     hc.emit("baseline_v", float(np.mean(aout[time < 9e-6])))
