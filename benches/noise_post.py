@@ -233,6 +233,11 @@ def main():
             f"the contributor groups add up to {sum_check_pct:+.2f} % of the total noise"
         )
 
+    # group densities in V/sqrt(Hz), for the datasheet curve
+    table = np.column_stack([frequency, total, *(np.sqrt(power) for power in grouped.values())])
+    header = " ".join(["frequency", "total", *grouped])
+    np.savetxt(folder / "noise_groups.txt", table, fmt="%.10e", header=header, comments="")
+
     hc.emit("enc_e", enc)
     hc.emit("gain_1fc_mv", pulse.amplitude * 1e3)
     hc.emit("noise_rms_uv", noise_rms * 1e6)
