@@ -1,4 +1,5 @@
 import os
+import sys
 
 import channel_run as cr
 import hoardcount as hc
@@ -87,9 +88,9 @@ def model_response(folder, parameters):
     return single.amplitude, ac.scale, ac["transfer"], peaks
 
 
-def count_loss(folder, parameters, peak):
+def count_loss(folder, parameters, peak, rate=TRAIN_RATE_HZ, name="model_train"):
     generator = np.random.default_rng(seed())
-    times = TRAIN_FIRST_S + np.cumsum(generator.exponential(1 / TRAIN_RATE_HZ, TRAIN_HITS))
+    times = TRAIN_FIRST_S + np.cumsum(generator.exponential(1 / rate, TRAIN_HITS))
     times -= times[0] - TRAIN_FIRST_S
     stop = times[-1] + 20e-6
     low, high = VBL_V + peak / 2, VBL_V + HIGH_OVER_PEAK * peak
@@ -99,9 +100,10 @@ def count_loss(folder, parameters, peak):
         f"vbl vbl 0 {VBL_V}\nvthl vthl 0 {low:.6g}\nvthh vthh 0 {high:.6g}",
         mb.model_line("chain", MODEL_NODES, parameters),
     ])
-    control = f"tran 10n {stop:.9g} 0 20n\nwrdata model_train.txt v(hitl) v(hith)"
-    cr.run(folder, "model_train", mb.model_deck("model: 100 kHz Poisson train of 5 fC hits", body, control))
-    table = hc.read_wrdata(folder / "model_train.txt")
+    control = f"tran 10n {stop:.9g} 0 20n\nwrdata {name}.txt v(hitl) v(hith)"
+    title = f"model: {rate / 1e3:g} kHz Poisson train of 5 fC hits"
+    cr.run(folder, name, mb.model_deck(title, body, control))
+    table = hc.read_wrdata(folder / f"{name}.txt")
     counted = hc.count_window_hits(table.scale, table["v(hitl)"], table["v(hith)"], parameters["vhigh"] / 2)
     return hc.lost_percent(times.size, counted), counted, times.size
 
@@ -124,10 +126,33 @@ def threshold_scan(folder, parameters, level, sigma_source, sigma_expected):
     fractions = [hc.counted_fraction(table.scale, table[f"v(hitl{k})"], times[SCAN_SKIPPED:], SCAN_WINDOW_S,
                                      parameters["vhigh"] / 2)
                  for k in range(SCAN_THRESHOLDS)]
+    np.savetxt(folder / "model_scan_counts.txt", np.column_stack([thresholds, fractions]), fmt="%.10e",
+               header="threshold fraction", comments="")
     return hc.fit_scurve(thresholds, fractions, "falling"), fractions
 
 
+def rate_sweep(rates):
+    """Count loss of the Poisson train at each rate, without the noise runs and the scan."""
+    folder, header, netlist, _ = cr.environment()
+    parameters, residuals = mb.block_parameters(folder, header, netlist)
+    peak = model_response(folder, parameters)[0]
+    for rate in rates:
+        label = f"{rate / 1e3:g}khz"
+        lost, counted, _ = count_loss(folder, parameters, peak, rate, f"model_train_{label}")
+        hc.emit(f"lost_pct_{label}", lost)
+        hc.emit(f"counted_{label}", counted)
+    hc.emit("injected", TRAIN_HITS)
+    hc.emit("model_gain_mv_per_fc", peak / (CHARGE_FC * 1e-15) * 1e-12)
+    mb.emit_parameters(parameters, residuals)
+
+
 def main():
+    # rates in Hz as arguments run the count-loss sweep alone
+    rates = [float(word) for word in sys.argv[1:]]
+    if rates:
+        rate_sweep(rates)
+        return
+
     folder, header, netlist, _ = cr.environment()
     parameters, residuals = mb.block_parameters(folder, header, netlist)
     noise_rms, noise_enc = transistor_noise(folder, header, netlist)

@@ -53,6 +53,8 @@ The noise input of the model is driven by a seeded `trrandom` Gaussian source he
 
 The Poisson train runs without the noise source. Its hits are counted as hc_ctrl counts them, a HITL pulse during which HITH never rose. In the threshold scan the first 10 of 130 pulses, 5 us apart, are not counted, because the holder's undershoot shifts the baseline until it settles. The scan's centre is the mean noiseless peak of the counted pulses. The counted fractions are fitted with an erf S-curve, and ENC is its sigma divided by the model's gain at 5 fC. Both benches use fixed seeds (the Poisson train numpy's generator with 20261222 unless SIGNOFF_SEED is set, the noise sources ngspice's seed option with the same number).
 
+Given rates in Hz as arguments, `benches/model.py` runs the count loss alone: the block runs, the model's noiseless 5 fC response, and then the Poisson train above at each rate, with the same seed and thresholds. It prints lost_pct and counted for each rate, with the rate in kHz in the name (lost_pct_10khz). The sweeps bench model_rates runs it at 10, 20, 50, 100, 150, 200 and 300 kHz for the count-loss curve of `make plots`, on the schematics of hc_holder and hc_rc_out. The model bench also writes each scan threshold and its counted fraction to `model_scan_counts.txt` in its run folder.
+
 ## Results
 
 The figures below come from `signoff sim signoff/hoardcount.toml agreement --corner C` and `signoff sim signoff/hoardcount.toml model --corner C`, run one corner at a time. ENC from `.noise` is the schematic estimate, the scan ENC is the model's.
