@@ -33,7 +33,7 @@ logic-bench: venv
 	mkdir -p build/logic-bench
 	SIGNOFF_DIR=build/logic-bench python3 benches/logic.py
 
-# chain model for the model benches, loaded through [spice] osdi
+# chain model, loaded through [spice] osdi by both configurations, so the sweeps targets build it too
 model: build/model/hc_chain.osdi
 
 build/model/hc_chain.osdi: model/hc_chain.va
@@ -71,32 +71,32 @@ count: venv logic layout
 	$(SIGNOFF) sim $(CONFIG) count --corner tt
 
 # comparator trip points over the threshold range, codes 0, 4 and 7
-trip: venv
+trip: venv model
 	$(SIGNOFF) sim $(SWEEPS) trip --corner tt
 	$(SIGNOFF) sim $(SWEEPS) trip --corner slow_cold
 	$(SIGNOFF) sim $(SWEEPS) trip --corner fast_hot
 
 # level plan and device figures behind the sizing (doc/levels.md, doc/device.md)
-levels: venv
+levels: venv model
 	for corner in tt slow_cold fast_hot slow_hot fast_cold; do $(SIGNOFF) sim $(SWEEPS) levels --corner $$corner || exit 1; done
 
-device: venv
+device: venv model
 	$(SIGNOFF) sim $(SWEEPS) device --corner tt
 	$(SIGNOFF) sim $(SWEEPS) device --corner slow_cold
 	$(SIGNOFF) sim $(SWEEPS) device --corner fast_hot
 
 # QUIET window edges and the holder's offset in both modes, 30 mismatch samples (doc/quiet_window.md)
-quiet-window: venv
+quiet-window: venv model
 	$(SIGNOFF) sim $(SWEEPS) holder_window --corner tt --samples 30
 	$(SIGNOFF) sim $(SWEEPS) holder_window --corner slow_cold --samples 30
 	$(SIGNOFF) sim $(SWEEPS) holder_window --corner fast_hot --samples 30
 
 # thresholds trimmed at 27 C, then read at -40 and 105 C, 30 mismatch samples (doc/trim_temperature.md)
-trim-temperature: venv
+trim-temperature: venv model
 	$(SIGNOFF) sim $(SWEEPS) trim_temperature --corner tt --samples 30
 
 # peak gain over 30 fixed-seed mismatch samples at fast_cold (doc/gain_mismatch.md)
-gain-mismatch: venv layout
+gain-mismatch: venv layout model
 	$(SIGNOFF) sim $(SWEEPS) gain_mismatch --corner fast_cold --samples 30
 
 # short bench of each block at the crossings of the ranges that the five corners miss (doc/crossings.md)
