@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv logic logic-bench model layout flow test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch clean
+.PHONY: all venv plot-venv logic logic-bench model layout flow test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch plots clean
 
 all: venv logic model
 
@@ -19,6 +19,13 @@ venv: $(VENV)/installed
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# the same venv with matplotlib, for make plots
+plot-venv: $(VENV)/plot-installed
+
+$(VENV)/plot-installed: $(VENV)/installed
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test,plot]'
 	touch $@
 
 # logic for ngspice d_cosim
@@ -107,6 +114,20 @@ CROSSING_BENCHES := bias stability holder_loop holder_window handback noise gain
 crossings: venv layout
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0; done; done
+
+# datasheet curves in doc/plots, each from its own run in build/plots (doc/plots/README.md)
+PLOTS := build/plots
+PLOT_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_cold
+
+plots: plot-venv logic model layout
+	$(SIGNOFF) sim $(CONFIG) gain --corner $(PLOT_CORNERS) -j 2 --out $(PLOTS)/gain
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt -j 1 --out $(PLOTS)/noise
+	$(SIGNOFF) sim $(CONFIG) holder_loop --corner tt -j 1 --out $(PLOTS)/holder_loop
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out $(PLOTS)/model
+	$(SIGNOFF) sim $(SWEEPS) model_rates --corner tt,slow_hot -j 1 --out $(PLOTS)/model_rates
+	$(SIGNOFF) sim $(SWEEPS) wakeup_quiet --corner tt,slow_hot -j 1 --out $(PLOTS)/wakeup_quiet
+	python3 doc/plots/make_plots.py $(PLOTS)
+	klayout -zz -r doc/plots/layout_png.py
 
 clean:
 	rm -rf build
