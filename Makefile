@@ -116,6 +116,7 @@ crossings: venv layout
 	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0; done; done
 
 # datasheet curves in doc/plots, each from its own run in build/plots (doc/plots/README.md)
+# the layouts are drawn without the kit's KLAYOUT_PATH, as the committed pictures were, because it hides the device labels
 PLOTS := build/plots
 PLOT_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_cold
 
@@ -127,7 +128,7 @@ plots: plot-venv logic model layout
 	$(SIGNOFF) sim $(SWEEPS) model_rates --corner tt,slow_hot -j 1 --out $(PLOTS)/model_rates
 	$(SIGNOFF) sim $(SWEEPS) wakeup_quiet --corner tt,slow_hot -j 1 --out $(PLOTS)/wakeup_quiet
 	python3 doc/plots/make_plots.py $(PLOTS)
-	klayout -zz -r doc/plots/layout_png.py
+	env -u KLAYOUT_PATH klayout -zz -r doc/plots/layout_png.py
 
 clean:
 	rm -rf build
