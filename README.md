@@ -39,7 +39,7 @@ All figures below come from the sign-off run `signoff run signoff/hoardcount.tom
 
 Other figures of the same run: the two holder modes settle 0.2 to 1.2 mV apart, the quiet wake-up is within 1.1 mV of the slow loop's equilibrium 10 us after the enable edge at every corner except slow_hot (-2.7 mV), and READY rises 9.8 to 11.9 us after the enable edge in the count runs, which have hits during settling. Two wake-up cases miss the wake-up row's 3 mV at 10 us and stand in the pending list: a 5 fC hit 0.2 us before the hand-back leaves 1.1 to 16.5 mV, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.7 to 6.5 mV. The drawn blocks sign off on their own: hc_holder (152.4 x 204.4 um) and hc_rc_out (65.7 x 109.1 um) pass DRC and LVS, and their own rows (`signoff run signoff/hc_holder.toml`, `signoff run signoff/hc_rc_out.toml`). The planted faults (a hand-back offset, an integrator's Miller capacitor cut to 0.1 pF, a swapped drain in the hc_rc_out layout) are each caught.
 
-The main curves are in `doc/plots/`: the pulses and the wake-up from the first cut (`pulse_10fc.png`, `wakeup.png`, drawn by `doc/plots/make_plots.py` from that run), and the two layouts (`layout_hc_holder.png`, `layout_hc_rc_out.png`, drawn by `doc/plots/layout_png.py` after `make layout`).
+The main curves are in `doc/plots/`, drawn by `make plots` from its own runs: the pulses, peak against charge, the quiet wake-up, the holder's loop gain, the output noise, the threshold scan and the count loss on the chain model, and the two layouts. Their README gives the bench and corner behind each picture.
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
 
@@ -49,13 +49,14 @@ The sign-off tool `signoff` is required. It is installed on the machines of this
 
 ## Set-up and use
 
-The machine provides ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. The Python measurements need numpy, scipy and pytest, which make installs into a virtual environment of the clone (`build/venv`) before any target that uses them.
+The machine provides ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. The Python measurements need numpy, scipy and pytest (and matplotlib for the plots), which make installs into a virtual environment of the clone (`build/venv`) before any target that uses them.
 
 | command | what it does |
 |---|---|
 | `make count` | builds the venv, hc_ctrl and both layouts, runs the whole channel with its logic at tt: wake-up from power-down, then hits below, inside and above the window, and prints what it counted |
 | `make test` | builds everything, runs the measurement tests and the co-simulation tests of hc_ctrl, then the whole sign-off run on every configuration in `signoff/` |
 | `make layout` | draws hc_holder and hc_rc_out into `build/layout/` |
+| `make plots` | runs the gain, noise, holder_loop and model benches and the sweeps benches wakeup_quiet and model_rates into `build/plots/`, then draws the curves and the layouts in `doc/plots/` |
 | `make levels`, `make device` | the level plan at the five corners and the device figures behind the sizing at three |
 | `make trip` | sweeps each comparator's trip point over the threshold range at three corners |
 | `make quiet-window`, `make trim-temperature`, `make gain-mismatch` | mismatch runs of the QUIET window, of the trim read at -40 and 105 C, and of the gain at fast_cold, recorded in `doc/` |
@@ -72,3 +73,4 @@ The clean-clone run of `.ci/run` took 38 minutes of wall time on 8 cores (284 CP
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
 - `doc/noise.md`, `doc/quiet_window.md`, `doc/trim_temperature.md`, `doc/gain_mismatch.md`, `doc/crossings.md`, `doc/trip_sweep.md`, `doc/levels.md`, `doc/device.md`: the noise method and the recorded sweeps.
 - `logic/README.md`: hc_ctrl's ports, sequence and co-simulation wrapper.
+- `doc/plots/README.md`: the datasheet curves, each with the run that drew it.
