@@ -40,7 +40,7 @@ logic-bench: venv
 	mkdir -p build/logic-bench
 	SIGNOFF_DIR=build/logic-bench python3 benches/logic.py
 
-# chain model, loaded through [spice] osdi by both configurations, so the sweeps targets build it too
+# chain model for the model benches, loaded through [spice] osdi
 model: build/model/hc_chain.osdi
 
 build/model/hc_chain.osdi: model/hc_chain.va
@@ -78,36 +78,36 @@ count: venv logic layout
 	$(SIGNOFF) sim $(CONFIG) count --corner tt
 
 # comparator trip points over the threshold range, codes 0, 4 and 7
-trip: venv model
+trip: venv
 	$(SIGNOFF) sim $(SWEEPS) trip --corner tt
 	$(SIGNOFF) sim $(SWEEPS) trip --corner slow_cold
 	$(SIGNOFF) sim $(SWEEPS) trip --corner fast_hot
 
 # level plan and device figures behind the sizing (doc/levels.md, doc/device.md)
-levels: venv model
+levels: venv
 	for corner in tt slow_cold fast_hot slow_hot fast_cold; do $(SIGNOFF) sim $(SWEEPS) levels --corner $$corner || exit 1; done
 
-device: venv model
+device: venv
 	$(SIGNOFF) sim $(SWEEPS) device --corner tt
 	$(SIGNOFF) sim $(SWEEPS) device --corner slow_cold
 	$(SIGNOFF) sim $(SWEEPS) device --corner fast_hot
 
 # QUIET window edges and the holder's offset in both modes, 30 mismatch samples (doc/quiet_window.md)
-quiet-window: venv model
+quiet-window: venv
 	$(SIGNOFF) sim $(SWEEPS) holder_window --corner tt --samples 30
 	$(SIGNOFF) sim $(SWEEPS) holder_window --corner slow_cold --samples 30
 	$(SIGNOFF) sim $(SWEEPS) holder_window --corner fast_hot --samples 30
 
 # thresholds trimmed at 27 C, then read at -40 and 105 C, 30 mismatch samples (doc/trim_temperature.md)
-trim-temperature: venv model
+trim-temperature: venv
 	$(SIGNOFF) sim $(SWEEPS) trim_temperature --corner tt --samples 30
 
 # peak gain over 30 fixed-seed mismatch samples at fast_cold (doc/gain_mismatch.md)
-gain-mismatch: venv layout model
+gain-mismatch: venv layout
 	$(SIGNOFF) sim $(SWEEPS) gain_mismatch --corner fast_cold --samples 30
 
 # supply power of each block in the active mode at the five corners (doc/power_blocks.md)
-power-blocks: venv model
+power-blocks: venv
 	for corner in tt slow_cold fast_hot slow_hot fast_cold; do $(SIGNOFF) sim $(SWEEPS) power_blocks --corner $$corner || exit 1; done
 
 # short bench of each block at the crossings of the ranges that the five corners miss (doc/crossings.md)
@@ -122,6 +122,7 @@ crossings: venv layout
 # datasheet curves in doc/plots, each from its own run in build/plots (doc/plots/README.md)
 # the layouts are drawn without the kit's KLAYOUT_PATH, as the committed pictures were, because it hides the device labels
 PLOTS := build/plots
+PLOT_CONFIG := sweeps/hoardcount_plots.toml
 PLOT_CORNERS := tt,slow_cold,fast_hot,slow_hot,fast_cold
 
 plots: plot-venv logic model layout
@@ -129,8 +130,8 @@ plots: plot-venv logic model layout
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt -j 1 --out $(PLOTS)/noise
 	$(SIGNOFF) sim $(CONFIG) holder_loop --corner tt -j 1 --out $(PLOTS)/holder_loop
 	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out $(PLOTS)/model
-	$(SIGNOFF) sim $(SWEEPS) model_rates --corner tt,slow_hot -j 1 --out $(PLOTS)/model_rates
-	$(SIGNOFF) sim $(SWEEPS) wakeup_quiet --corner tt,slow_hot -j 1 --out $(PLOTS)/wakeup_quiet
+	$(SIGNOFF) sim $(PLOT_CONFIG) model_rates --corner tt,slow_hot -j 1 --out $(PLOTS)/model_rates
+	$(SIGNOFF) sim $(PLOT_CONFIG) wakeup_quiet --corner tt,slow_hot -j 1 --out $(PLOTS)/wakeup_quiet
 	python3 doc/plots/make_plots.py $(PLOTS)
 	env -u KLAYOUT_PATH klayout -zz -r doc/plots/layout_png.py
 

@@ -121,7 +121,7 @@ def wakeup(runs):
     axis.plot([], [], color="grey", linestyle=":", label="settling mode's equilibrium")
     axis.set_ylim(-8, 8)
     axis.set_xlim(0, 25)
-    axis.set_title("quiet wake-up, wakeup_quiet bench (schematic holder and hc_rc_out)", fontsize="medium")
+    axis.set_title("quiet wake-up, wakeup_quiet bench (extracted holder and hc_rc_out)", fontsize="medium")
     axis.set_xlabel("time from the enable edge (us)")
     axis.set_ylabel("AOUT minus the slow equilibrium (mV)")
     axis.grid(True, alpha=0.3)

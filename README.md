@@ -36,6 +36,14 @@ All figures below come from the sign-off run `signoff run signoff/hoardcount.tom
 | worst shaper stage phase margin (deg) | at least 60 | 88.6 | 92.7 | 82.1 | 87.9 | 86.8 | stability |
 | start-up, ramp end to within 3 mV (us) | at most 20 | 8.07 | 11.26 | 8.31 | 18.63 | 8.07 | startup |
 | threshold spread after trim, low / high (mV sigma, 30 samples) | stretch, at most 2 | 0.57 / 0.67 | | | | | trim |
+| model peak against the transistors at 5 fC (%), model | at most 5 | 0.26 | 1.31 | 0.32 | 1.78 | 0.63 | agreement |
+| model gain at 5 fC (mV/fC), model, own row | 32 to 48 | 41.16 | 38.00 | 44.85 | 36.61 | 46.33 | agreement |
+| threshold scan ENC against .noise ENC (%), model | at most 15 | 4.2 | 5.2 | 2.2 | 3.0 | 6.0 | model |
+| counts lost at a 100 kHz Poisson rate of 5 fC hits (%), model | stretch, at most 10 | 9.75 | 12.0 | 8.75 | 12.75 | 8.25 | model |
+| hc_ctrl testbench failures, of 211 checks | 0 | 0 | | | | | logic |
+| hc_ctrl outputs unknown after reset | 0 | 0 | | | | | logic |
+| hc_ctrl worst setup / hold slack, slow and fast cells with 5 % derate (ns) | at least 0 | 9.40 / 0.096 | | | | | flow |
+| hc_ctrl detailed routing violations | 0 | 0 | | | | | flow |
 
 Other figures of the same run: the two holder modes settle 0.2 to 1.2 mV apart, the quiet wake-up is within 1.1 mV of the slow loop's equilibrium 10 us after the enable edge at every corner except slow_hot (-2.7 mV), and READY rises 9.8 to 11.9 us after the enable edge in the count runs, which have hits during settling. Two wake-up cases miss the wake-up row's 3 mV at 10 us and stand in the pending list: a 5 fC hit 0.2 us before the hand-back leaves 1.1 to 16.5 mV, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.7 to 6.5 mV. The drawn blocks sign off on their own: hc_holder (152.4 x 204.4 um) and hc_rc_out (65.7 x 109.1 um) pass DRC and LVS, and their own rows (`signoff run signoff/hc_holder.toml`, `signoff run signoff/hc_rc_out.toml`). The planted faults (a hand-back offset, an integrator's Miller capacitor cut to 0.1 pF, a swapped drain in the hc_rc_out layout) are each caught.
 
@@ -49,7 +57,7 @@ The sign-off tool `signoff` is required. It is installed on the machines of this
 
 ## Set-up and use
 
-The machine provides ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. The Python measurements need numpy, scipy and pytest (and matplotlib for the plots), which make installs into a virtual environment of the clone (`build/venv`) before any target that uses them.
+The machine provides ngspice 45, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. The Python measurements need numpy, scipy and pytest (and matplotlib for the plots), which make installs into a virtual environment of the clone (`build/venv`) before any target that uses them.
 
 | command | what it does |
 |---|---|
@@ -60,6 +68,10 @@ The machine provides ngspice 45, Icarus Verilog 13, KLayout, Magic and Netgen, t
 | `make levels`, `make device` | the level plan at the five corners and the device figures behind the sizing at three |
 | `make trip` | sweeps each comparator's trip point over the threshold range at three corners |
 | `make quiet-window`, `make trim-temperature`, `make gain-mismatch` | mismatch runs of the QUIET window, of the trim read at -40 and 105 C, and of the gain at fast_cold, recorded in `doc/` |
+| `make model` | compiles the chain model `model/hc_chain.va` with OpenVAF |
+| `make logic-bench` | the self-checking Icarus testbench and reset test of hc_ctrl |
+| `make flow` | takes hc_ctrl through the kit's stock OpenROAD flow at the slow and fast corners into `build/flow/` |
+| `make power-blocks` | the supply power of each block at the five corners (`doc/power_blocks.md`) |
 | `make crossings` | the short bench of each block at six crossings of the ranges that the five corners miss (`doc/crossings.md`) |
 
 `bash .ci/run` is what CI runs: it checks the tools and calls `make test`.
@@ -72,5 +84,9 @@ The clean-clone run of `.ci/run` took 38 minutes of wall time on 8 cores (284 CP
 - `doc/design_review.rst`: the review cases of the plan and of the first cut, and the run that covers each.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
 - `doc/noise.md`, `doc/quiet_window.md`, `doc/trim_temperature.md`, `doc/gain_mismatch.md`, `doc/crossings.md`, `doc/trip_sweep.md`, `doc/levels.md`, `doc/device.md`: the noise method and the recorded sweeps.
+- `doc/datasheet.md`: the channel's pins, modes, figures at every corner, area and main curves.
+- `doc/model.md`: the chain model's equations, parameters, benches and limits.
+- `doc/flow.md`: hc_ctrl's constraints and its run through the OpenROAD flow.
+- `doc/area.md`, `doc/power_blocks.md`: area and power of each block.
 - `logic/README.md`: hc_ctrl's ports, sequence and co-simulation wrapper.
 - `doc/plots/README.md`: the datasheet curves, each with the run that drew it.
