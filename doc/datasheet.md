@@ -179,7 +179,29 @@ The channel is therefore about 0.12 mm2 for the analog blocks and the logic's ce
 
 ## Curves
 
-CURVES
+The curves are drawn by `make plots` from its own runs of the sign-off benches and of two benches of the plots configuration, with hc_holder and hc_rc_out extracted (plots reference, `doc/plots/README.md`).
+
+![AOUT pulses at tt for 0.5 to 10 fC](plots/pulses.png)
+
+![peak against charge at the five corners, with the straight fit and its residual](plots/peak_charge.png)
+
+![quiet wake-up at tt and slow_hot, with FAST's fall and both holder equilibria](plots/wakeup.png)
+
+![loop gain and phase of the holder in the slow and the settling mode at tt](plots/holder_loop.png)
+
+![output noise density at AOUT at tt with its largest contributor groups](plots/noise.png)
+
+![threshold scan on the chain model at tt with its erf fit](plots/scurve.png)
+
+![counts lost on the chain model against the Poisson rate at tt and slow_hot](plots/count_loss.png)
+
+![hc_holder as drawn](plots/layout_hc_holder.png)
+
+![hc_rc_out as drawn](plots/layout_hc_rc_out.png)
+
+![hc_ctrl after routing](plots/flow_hc_ctrl.png)
+
+On the model, counts lost rise from 1 % at 10 kHz to 26 % at 300 kHz at tt, and to 32 % at slow_hot. The noise at tt is led by Mf (125 e), the detector's shot noise (106 e) and the shaper amplifiers (72 e).
 
 ## Comparison with the published prototype
 
