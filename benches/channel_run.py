@@ -99,6 +99,13 @@ set num_threads=1
 """
 
 
+def transient(name, vectors, step, stop, max_step):
+    """Control lines of a transient that writes the given vectors to name.txt."""
+    # only the written vectors are saved; with every node kept, the longest run held 0.5 GB
+    return (f"save {vectors}\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {step} {stop} 0 {max_step}\nwrdata {name}.txt {vectors}")
+
+
 def run(folder, name, text):
     """Run one deck in its own ngspice process and return its log."""
     return run_parallel(folder, [(name, text)])[name]

@@ -15,7 +15,7 @@ def calibrate(folder, header, netlist, supply):
     """Peak against charge at this corner, so that each hit can be placed against a threshold."""
     body = CODE_FOUR + "ven en 0 {vdd}\nvprst prst 0 0\nvfast fast 0 0\n"
     body += cr.pwl_steps([(CALIBRATION_S[0], 2.0), (CALIBRATION_S[1], 8.0)])
-    control = "set wr_singlescale\nset wr_vecnames\ntran 5n 28u 0 20n\nwrdata calibration.txt v(aout)"
+    control = cr.transient("calibration", "v(aout)", "5n", "28u", "20n")
     cr.run(folder, "calibration", cr.deck("count calibration", header, netlist, (0.4, 0.55), body, control,
                                           reltol=1e-3))
     table = hc.read_wrdata(folder / "calibration.txt")
@@ -38,7 +38,7 @@ def case_deck(header, netlist, name, thresholds, settling, hits, calibration, st
     steps = [(time, charge_for(level, calibration)) for time, level in settling + hits]
     body = CODE_FOUR + "vrst rst_n 0 pwl(0 0 0.2u 0 0.202u {vdd})\nven en 0 pwl(0 0 1u 0 1.002u {vdd})\n"
     body += cr.logic_lines() + cr.pwl_steps(steps)
-    control = f"set wr_singlescale\nset wr_vecnames\ntran 5n {stop} 0 {cr.LOGIC_MAX_STEP}\nwrdata {name}.txt {SAVED}"
+    control = cr.transient(name, SAVED, "5n", stop, cr.LOGIC_MAX_STEP)
     return cr.deck(f"count {name}", header, netlist, thresholds, body, control, reltol=1e-3)
 
 

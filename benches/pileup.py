@@ -14,8 +14,7 @@ def main():
     steps = [(FIRST_S + PERIOD_S * k, CHARGE_FC) for k in range(PULSES)]
     stop = FIRST_S + PERIOD_S * PULSES
     body = CODE_FOUR + "ven en 0 {vdd}\nvprst prst 0 0\nvfast fast 0 0\n" + cr.pwl_steps(steps)
-    control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"tran 10n {stop:.6g} 0 200n\nwrdata pileup.txt v(aout) v(temperature) v(vdd)")
+    control = cr.transient("pileup", "v(aout) v(temperature) v(vdd)", "10n", f"{stop:.6g}", "200n")
     cr.run(folder, "pileup", cr.deck("pileup: 100 pulses of 5 fC at 100 kHz", header, netlist, (0.4, 0.55),
                                      body, control, reltol=1e-3))
     table = hc.read_wrdata(folder / "pileup.txt")

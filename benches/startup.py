@@ -29,8 +29,8 @@ def ramp_deck(header, netlist, ramp_s):
     text = cr.deck(f"startup {name}", header, netlist, (0.4, 0.55),
                    CODE_FOUR + "ven en vdd 0\n" + RESET.format(release=end + 1e-6, release_edge=end + 1.002e-6)
                    + cr.logic_lines(clock_start=end) + "vq qsrc 0 0\n",
-                   f"set wr_singlescale\nset wr_vecnames\ntran 10n {end + AFTER_S:g} 0 {cr.LOGIC_MAX_STEP}\n"
-                   f"wrdata {name}.txt v(aout) v(fast) v(ready) v(status0) v(status1) v(vdd) v(temperature)")
+                   cr.transient(name, "v(aout) v(fast) v(ready) v(status0) v(status1) v(vdd) v(temperature)",
+                                "10n", f"{end + AFTER_S:g}", cr.LOGIC_MAX_STEP))
     for line in ("vbench vbench 0 {vdd}", "vdd vdd 0 {vdd}"):
         if line not in text:
             raise cr.BenchError(f"the channel harness has no line '{line}' to ramp")

@@ -28,7 +28,7 @@ def wake_deck(header, netlist, name, hits):
     body += f"ven en 0 pwl(0 0 {EN_S:g} 0 {EN_S + 2e-9:g} {{vdd}})\n"
     body += cr.logic_lines()
     body += cr.pwl_steps([(EN_S + time, charge) for time, charge in hits]) if hits else "vq qsrc 0 0\n"
-    control = f"set wr_singlescale\nset wr_vecnames\ntran 5n {SPAN} 0 {cr.LOGIC_MAX_STEP}\nwrdata {name}.txt {SAVED}"
+    control = cr.transient(name, SAVED, "5n", SPAN, cr.LOGIC_MAX_STEP)
     return cr.deck(f"wakeup {name}", header, netlist, (0.4, 0.55), body, control)
 
 
