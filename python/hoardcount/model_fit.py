@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares
-from scipy.signal import cont2discrete, lfilter
+from scipy.signal import lfilter
 
 from ._checks import paired_arrays, real_array
 from .errors import MeasurementError
@@ -54,12 +54,28 @@ def _in_steps(polynomial, step):
     return polynomial / step ** np.arange(len(polynomial) - 1, -1, -1)
 
 
+def _bilinear(polynomial, order):
+    # s = 2 (1 - 1/z) / (1 + 1/z) in grid steps, each power of s times (1 + 1/z)^order, as coefficients of 1/z
+    result = np.zeros(order + 1)
+    for power, coefficient in enumerate(polynomial[::-1]):
+        term = np.array([coefficient * 2.0**power])
+        for _ in range(power):
+            term = np.convolve(term, [1.0, -1.0])
+        for _ in range(order - power):
+            term = np.convolve(term, [1.0, 1.0])
+        result += term
+    return result
+
+
 def _response(numerator, denominator, grid, stimulus):
-    # the grid is fine against every time constant fitted, so the bilinear transform is exact enough
+    # the grid is fine against every time constant fitted, so the bilinear transform is exact enough; it is
+    # written out here because scipy's state-space route was too noisy in the parameters for the fit's
+    # finite-difference steps
     step = grid[1] - grid[0]
-    system = (_in_steps(numerator, step), _in_steps(denominator, step))
-    numerator_z, denominator_z, _ = cont2discrete(system, 1.0, method="bilinear")
-    return lfilter(np.ravel(numerator_z), denominator_z, stimulus - stimulus[0])
+    numerator, denominator = _in_steps(numerator, step), _in_steps(denominator, step)
+    order = len(denominator) - 1
+    numerator_z, denominator_z = _bilinear(numerator, order), _bilinear(denominator, order)
+    return lfilter(numerator_z / denominator_z[0], denominator_z / denominator_z[0], stimulus - stimulus[0])
 
 
 def _fit(grid, stimulus, response, system, guess, spreads=None):
