@@ -23,7 +23,7 @@ All figures below come from the sign-off run `signoff run signoff/hoardcount.tom
 | nonlinearity, 0.5 to 10 fC (%) | at most 2 | 0.05 | 0.02 | 0.27 | 0.12 | 0.02 | gain |
 | peaking time at 5 fC (ns) | stretch, design value 500 | 498 | 582 | 431 | 629 | 392 | gain |
 | ENC (e rms), schematic estimate from .noise | at most 300 | 217 | 215 | 224 | 251 | 190 | noise |
-| wake-up, enable edge to within 3 mV (us), extracted core | at most 10 | 7.17 | 8.37 | 7.17 | 9.48 | 7.17 | wakeup |
+| wake-up, enable edge to within 3 mV (us), extracted core | at most 10 | 7.17 | 8.36 | 7.17 | 9.49 | 7.17 | wakeup |
 | holder phase margin, slow mode (deg), extracted core | at least 60 | 87.6 | 87.9 | 87.5 | 88.1 | 86.9 | holder_loop |
 | holder phase margin, settling mode (deg), extracted core | at least 60 | 79.8 | 79.6 | 80.5 | 82.1 | 78.0 | holder_loop |
 | baseline shift, 100 pulses of 5 fC at 100 kHz (mV) | at most 25 | 4.7 | 5.3 | 4.0 | 7.9 | 2.3 | pileup |
@@ -34,18 +34,18 @@ All figures below come from the sign-off run `signoff run signoff/hoardcount.tom
 | hand-back error at 10 us without mismatch (mV), extracted core, own row | at most 3 | 0.35 | 0.59 | 0.10 | 0.18 | 0.21 | handback |
 | preamplifier phase margin (deg) | at least 60 | 109.0 | 109.4 | 107.4 | 111.7 | 106.5 | stability |
 | worst shaper stage phase margin (deg) | at least 60 | 88.6 | 92.7 | 82.1 | 87.9 | 86.8 | stability |
-| start-up, ramp end to within 3 mV (us) | at most 20 | 8.07 | 11.26 | 8.31 | 18.63 | 8.07 | startup |
+| start-up, ramp end to within 3 mV (us) | at most 20 | 8.12 | 11.31 | 8.37 | 18.69 | 8.12 | startup |
 | threshold spread after trim, low / high (mV sigma, 30 samples) | stretch, at most 2 | 0.57 / 0.67 | | | | | trim |
-| model peak against the transistors at 5 fC (%), model | at most 5 | 0.26 | 1.31 | 0.32 | 1.78 | 0.63 | agreement |
-| model gain at 5 fC (mV/fC), model, own row | 32 to 48 | 41.16 | 38.00 | 44.85 | 36.61 | 46.33 | agreement |
-| threshold scan ENC against .noise ENC (%), model | at most 15 | 4.2 | 5.2 | 2.2 | 3.0 | 6.0 | model |
-| counts lost at a 100 kHz Poisson rate of 5 fC hits (%), model | stretch, at most 10 | 9.75 | 12.0 | 8.75 | 12.75 | 8.25 | model |
+| model peak against the transistors at 5 fC (%), model | at most 5 | 0.47 | 1.28 | 0.32 | 2.15 | 0.46 | agreement |
+| model gain at 5 fC (mV/fC), model, own row | 32 to 48 | 41.24 | 37.99 | 44.85 | 36.74 | 46.42 | agreement |
+| threshold scan ENC against .noise ENC (%), model | at most 15 | 3.6 | 5.7 | 1.7 | 2.6 | 5.9 | model |
+| counts lost at a 100 kHz Poisson rate of 5 fC hits (%), model | stretch, at most 10 | 9.75 | 12.0 | 8.75 | 13.25 | 8.25 | model |
 | hc_ctrl testbench failures, of 211 checks | 0 | 0 | | | | | logic |
 | hc_ctrl outputs unknown after reset | 0 | 0 | | | | | logic |
 | hc_ctrl worst setup / hold slack, slow and fast cells with 5 % derate (ns) | at least 0 | 9.40 / 0.096 | | | | | flow |
 | hc_ctrl detailed routing violations | 0 | 0 | | | | | flow |
 
-Other figures of the same run: the two holder modes settle 0.2 to 1.2 mV apart, the quiet wake-up is within 1.1 mV of the slow loop's equilibrium 10 us after the enable edge at every corner except slow_hot (-2.7 mV), and READY rises 9.8 to 11.9 us after the enable edge in the count runs, which have hits during settling. Two wake-up cases miss the wake-up row's 3 mV at 10 us and stand in the pending list: a 5 fC hit 0.2 us before the hand-back leaves 1.1 to 16.5 mV, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.7 to 6.5 mV. The drawn blocks sign off on their own: hc_holder (152.4 x 204.4 um) and hc_rc_out (65.7 x 109.1 um) pass DRC and LVS, and their own rows (`signoff run signoff/hc_holder.toml`, `signoff run signoff/hc_rc_out.toml`). The planted faults (a hand-back offset, an integrator's Miller capacitor cut to 0.1 pF, a swapped drain in the hc_rc_out layout) are each caught.
+Other figures of the same run: the two holder modes settle 0.2 to 1.2 mV apart, the quiet wake-up is within 1.1 mV of the slow loop's equilibrium 10 us after the enable edge at every corner except slow_hot (-2.7 mV), and READY rises 9.8 to 11.9 us after the enable edge in the count runs, which have hits during settling. Two wake-up cases miss the wake-up row's 3 mV at 10 us and stand in the pending list: a 5 fC hit 0.2 us before the hand-back leaves 1.0 to 16.5 mV, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.7 to 6.5 mV. The drawn blocks sign off on their own: hc_holder (152.4 x 204.4 um) and hc_rc_out (65.7 x 109.1 um) pass DRC and LVS, and their own rows (`signoff run signoff/hc_holder.toml`, `signoff run signoff/hc_rc_out.toml`). The planted faults (a hand-back offset, an integrator's Miller capacitor cut to 0.1 pF, the preamplifier's feedback capacitor drawn 1 um short, a take-back window cut in hc_ctrl, and a swapped drain in the hc_rc_out layout) are each caught. The run ended in SIGNOFF PASS on all three configurations; the stretch row of count loss and two wake-up cases of the project's own stay unmet and are listed below.
 
 The main curves are in `doc/plots/`, drawn by `make plots` from its own runs: the pulses, peak against charge, the quiet wake-up, the holder's loop gain, the output noise, the threshold scan and the count loss on the chain model, and the two layouts. Their README gives the bench and corner behind each picture.
 
@@ -76,7 +76,7 @@ The machine provides ngspice 45, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD wit
 
 `bash .ci/run` is what CI runs: it checks the tools and calls `make test`.
 
-The clean-clone run of `.ci/run` took 38 minutes of wall time on 8 cores (284 CPU minutes) with nothing else on the machine, which is over the 30-minute aim and stands in the pending list. The sign-off of the channel took 36 minutes of that, its two planted faults 1.3 minutes, and the drawn blocks under a minute each. The longest bench is wakeup, at 12 to 15 minutes a corner of wall time in that run (six wake-ups of 26 us each with hc_ctrl in the loop), followed by count at 13 minutes.
+The clean-clone run of `.ci/run` on 2026-12-22 took 23 minutes of wall time on 8 cores (168 CPU minutes) with nothing else on the machine. The channel's rows took 20 minutes of that, its four planted faults 2 minutes, and the drawn blocks under a minute each. The longest bench is wakeup, at 4 to 6.5 minutes a corner of wall time in that run (six wake-ups of 26 us each with hc_ctrl in the loop, four at once), followed by pileup and count at 4 to 5.5 minutes.
 
 ## Documents
 

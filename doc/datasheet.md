@@ -20,7 +20,7 @@ hoardcount is one photon-counting channel for a pixel of a CZT detector, on IHP 
 | hc_comparator | continuous-time comparator with hysteresis and a 3-bit current trim, one for each threshold |
 | hc_ctrl | wake-up sequence, holder mode, status and the 16-bit window counter, synthesisable SystemVerilog |
 
-Every figure below names its source. Transistor figures come from the sign-off run `signoff run signoff/hoardcount.toml` of `.ci/run` on a clean clone, with hc_holder and hc_rc_out simulated from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. Model figures come from the Verilog-A model hc_chain with parameters taken from block runs at the same corner in the same run. Figures of design-time runs name their make target.
+Every figure below names its source. Transistor figures come from the sign-off run `signoff run signoff/hoardcount.toml` made by `.ci/run` on a clean clone on 2026-12-22, with hc_holder and hc_rc_out simulated from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. Model figures come from the Verilog-A model hc_chain with parameters taken from block runs at the same corner in the same run. Figures of design-time runs name their make target.
 
 ## Operating conditions
 
@@ -77,7 +77,7 @@ If BIASOK does not rise within 4 us of the synchronised enable, STATUS[1] is set
 | FAST fall + 1 us | READY, window hits counted from here |
 | 20 us after the synchronised enable | time-out: FAST falls even without QUIET, and STATUS[0] is set |
 
-The clock times every step, so these times hold at every corner; only the settling of AOUT within its 3 mV band varies (7.17 to 9.48 us, wakeup bench). A hit during settling delays the hand-back by the 2 us hold and is not counted. A hit within about 0.5 us after the hand-back takes it back, and the hold starts over. Two cases stand unmet in the pending list: a 5 fC hit 0.2 us before the hand-back leaves AOUT 1.1 to 16.5 mV from its equilibrium at 10 us after the enable edge, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.7 to 6.5 mV.
+The clock times every step, so these times hold at every corner; only the settling of AOUT within its 3 mV band varies (7.17 to 9.49 us, wakeup bench). A hit during settling delays the hand-back by the 2 us hold and is not counted. A hit within about 0.5 us after the hand-back takes it back, and the hold starts over. Two cases stand unmet in the pending list: a 5 fC hit 0.2 us before the hand-back leaves AOUT 1.0 to 16.5 mV from its equilibrium at 10 us after the enable edge, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.7 to 6.5 mV.
 
 ## Electrical characteristics
 
@@ -89,20 +89,20 @@ Margin is the least distance to the limit over the corners judged. Phase margins
 | nonlinearity, 0.5 to 10 fC (%) | at most 2 | 0.05 | 0.02 | 0.27 | 0.12 | 0.02 | 1.73 | transistors |
 | peaking time at 5 fC (ns) | stretch, design value 500 | 498 | 582 | 431 | 629 | 392 | | transistors |
 | ENC (e rms) | at most 300 | 217 | 215 | 224 | 251 | 190 | 49 | schematic estimate from .noise |
-| wake-up, enable edge to within 3 mV (us) | at most 10 | 7.17 | 8.37 | 7.17 | 9.48 | 7.17 | 0.52 | transistors, extracted holder and last integrator |
+| wake-up, enable edge to within 3 mV (us) | at most 10 | 7.17 | 8.36 | 7.17 | 9.49 | 7.17 | 0.51 | transistors, extracted holder and last integrator |
 | holder phase margin, slow mode (deg) | at least 60 | 87.6 | 87.9 | 87.5 | 88.1 | 86.9 | 26.9 | transistors, extracted holder and last integrator |
 | holder phase margin, settling mode (deg) | at least 60 | 79.8 | 79.6 | 80.5 | 82.1 | 78.0 | 18.0 | transistors, extracted holder and last integrator |
 | baseline shift, 100 pulses of 5 fC at 100 kHz (mV) | at most 25 | 4.7 | 5.3 | 4.0 | 7.9 | 2.3 | 17.1 | transistors |
-| start-up after a supply ramp (us) | at most 20 | 8.07 | 11.26 | 8.31 | 18.63 | 8.07 | 1.37 | transistors |
+| start-up after a supply ramp (us) | at most 20 | 8.12 | 11.31 | 8.37 | 18.69 | 8.12 | 1.31 | transistors |
 | preamplifier phase margin (deg) | at least 60 | 109.0 | 109.4 | 107.4 | 111.7 | 106.5 | 46.5 | transistors |
 | worst shaper stage phase margin (deg) | at least 60 | 88.6 | 92.7 | 82.1 | 87.9 | 86.8 | 22.1 | transistors |
 | count errors, whole channel with hc_ctrl | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors and logic |
 | active power (mW) | at most 0.8 at tt | 0.730 | | | | | 0.070 | transistors |
 | power-down supply current (uA) | at most 2 at tt | 0.091 | | | | | 1.91 | transistors |
 | hand-back error at 10 us, worst of 30 mismatch samples (mV) | at most 3 | 0.91 | 1.53 | 1.29 | | | 1.47 | transistors, extracted holder and last integrator |
-| model peak against the transistors at 5 fC (%) | at most 5 | 0.26 | 1.31 | 0.32 | 1.78 | 0.63 | 3.22 | model and transistors |
-| threshold scan ENC against .noise ENC (%) | at most 15 | 4.2 | 5.2 | 2.2 | 3.0 | 6.0 | 9.0 | model |
-| counts lost, 100 kHz Poisson rate of 5 fC hits (%) | stretch, at most 10 | 9.75 | 12.0 | 8.75 | 12.75 | 8.25 | missed | model |
+| model peak against the transistors at 5 fC (%) | at most 5 | 0.47 | 1.28 | 0.32 | 2.15 | 0.46 | 2.85 | model and transistors |
+| threshold scan ENC against .noise ENC (%) | at most 15 | 3.6 | 5.7 | 1.7 | 2.6 | 5.9 | 9.1 | model |
+| counts lost, 100 kHz Poisson rate of 5 fC hits (%) | stretch, at most 10 | 9.75 | 12.0 | 8.75 | 13.25 | 8.25 | missed | model |
 | threshold spread after trim, low / high (mV sigma, 30 samples) | stretch, at most 2 | 0.57 / 0.67 | | | | | 1.33 | transistors |
 
 ENC is an estimate from .noise with the detector's shot noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The count loss misses its stretch limit at the slow corners, where the pulse is longest. The start-up figure is the slower of a 10 us and a 100 us supply ramp, from the ramp's end, with rst_n held low until 1 us after it.
@@ -121,7 +121,7 @@ Every mismatch run uses 30 fixed-seed samples of the kit's local mismatch.
 
 ## Thresholds and trim
 
-Each comparator trips at its threshold plus its offset and has a hysteresis of 8.1 mV at tt (6.0 mV at slow_cold, 11.0 mV at fast_hot). The 3-bit trim moves the trip point by 2.5 mV per code at tt (1.9 mV at slow_cold, 3.3 mV at fast_hot). The trim is chosen once per channel at 27 C and held by the TRIM pins. No dead band appears between the thresholds' range ends (0.30 to 0.76 V at VTH, `make trip` at tt, slow_cold and fast_hot).
+Each comparator trips at its threshold plus its offset and has a hysteresis of 8.1 mV at tt (6.0 mV at slow_cold, 11.0 mV at fast_hot, comparator testbench at VTH = 0.45 V and code 4). The 3-bit trim moves the trip point by 2.5 mV per code at tt (1.9 mV at slow_cold, 3.3 mV at fast_hot, `make trip`). The trim is chosen once per channel at 27 C and held by the TRIM pins. No dead band appears between the thresholds' range ends (0.30 to 0.76 V at VTH, `make trip` at tt, slow_cold and fast_hot).
 
 ## Power by block
 
@@ -145,12 +145,12 @@ hc_chain is a continuous-time Verilog-A model of the chain from the injected cha
 
 | figure | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| model gain at 5 fC (mV/fC) | 41.16 | 38.00 | 44.85 | 36.61 | 46.33 |
+| model gain at 5 fC (mV/fC) | 41.24 | 37.99 | 44.85 | 36.74 | 46.42 |
 | transistor chain gain at 5 fC (mV/fC) | 41.05 | 37.51 | 44.71 | 35.96 | 46.63 |
-| model peak against the transistors (%) | 0.26 | 1.31 | 0.32 | 1.78 | 0.63 |
-| ENC from the threshold scan on the model (e) | 226 | 227 | 229 | 258 | 202 |
+| model peak against the transistors (%) | 0.47 | 1.28 | 0.32 | 2.15 | 0.46 |
+| ENC from the threshold scan on the model (e) | 225 | 228 | 228 | 257 | 202 |
 | ENC from .noise on the schematic (e) | 217 | 215 | 224 | 251 | 190 |
-| counts lost, 100 kHz Poisson train of 400 hits of 5 fC (%) | 9.75 | 12.0 | 8.75 | 12.75 | 8.25 |
+| counts lost, 100 kHz Poisson train of 400 hits of 5 fC (%) | 9.75 | 12.0 | 8.75 | 13.25 | 8.25 |
 
 The figures come from the agreement and model benches of the sign-off run. The model's equations, parameters and limits are in the chain model reference (`doc/model.md`).
 
@@ -210,7 +210,7 @@ The 32-channel prototype described in "Test of a 32-Channel Prototype ASIC for P
 | figure | published prototype | hoardcount | conditions that differ |
 |---|---|---|---|
 | gain | 396 mV/fC measured at its highest gain setting (400 designed) | 35.9 to 46.7 mV/fC over five corners | 0.25 um CMOS (Table I) at 2.5 V with four gain settings; hoardcount has one gain, sized for a 1.2 V swing |
-| ENC | 362 e measured from S-curves (200 designed) | 190 to 251 e on the schematic from .noise, 202 to 258 e from the model's threshold scan | the prototype's figure includes the oscillation of its baseline holder; hoardcount's is a simulation of one channel without coupling from neighbours |
+| ENC | 362 e measured from S-curves (200 designed) | 190 to 251 e on the schematic from .noise, 202 to 257 e from the model's threshold scan | the prototype's figure includes the oscillation of its baseline holder; hoardcount's is a simulation of one channel without coupling from neighbours |
 | power per channel | 1.04 mW measured, with the bias circuits (1 mW designed) | 0.730 mW at tt, with the bias block | hoardcount powers the channel only while a part is under the detector, and draws 0.09 uA in power-down |
 | threshold spread after trim | at most 16.29 mV after 3-bit trim, across channels | 0.57 and 0.67 mV sigma over 30 mismatch samples | the prototype's figure is the largest variance across its channels after gain and threshold compensation; hoardcount's is local mismatch of one channel's comparators at one corner, thresholds from the bench |
 | baseline holder stability | oscillation of the holder named as the main cause of the missed noise target | slow loop 86.9 to 88.1 deg, settling mode 78.0 to 82.1 deg of phase margin at five corners, extracted | the prototype has one holder mode; hoardcount's two modes are judged separately |

@@ -57,27 +57,25 @@ Given rates in Hz as arguments, `benches/model.py` runs the count loss alone: th
 
 ## Results
 
-The figures below come from `signoff sim signoff/hoardcount.toml agreement --corner C` and `signoff sim signoff/hoardcount.toml model --corner C`, run one corner at a time. ENC from `.noise` is the schematic estimate, the scan ENC is the model's.
+The figures below come from the agreement and model benches of the sign-off run made by `.ci/run` on a clean clone on 2026-12-22. ENC from `.noise` is the schematic estimate, the scan ENC is the model's. Run one corner at a time with `signoff sim`, the agreement bench takes about 40 s and the model bench about 110 s of CPU time.
 
 | figure | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| model peak against the transistors at 5 fC (%) | at most 5 | 0.26 | 1.31 | 0.32 | 1.78 | 0.63 |
-| model gain at 5 fC (mV/fC) | 32 to 48 | 41.16 | 38.00 | 44.85 | 36.61 | 46.33 |
+| model peak against the transistors at 5 fC (%) | at most 5 | 0.47 | 1.28 | 0.32 | 2.15 | 0.46 |
+| model gain at 5 fC (mV/fC) | 32 to 48 | 41.24 | 37.99 | 44.85 | 36.74 | 46.42 |
 | transistor chain gain at 5 fC (mV/fC) | | 41.05 | 37.51 | 44.71 | 35.96 | 46.63 |
-| model peaking time (ns) | | 487 | 578 | 418 | 621 | 380 |
+| model peaking time (ns) | | 487 | 578 | 417 | 622 | 381 |
 | transistor chain peaking time (ns) | | 498 | 582 | 431 | 629 | 392 |
-| worst block fit residual (% rms of the peak) | | 2.27 | 2.10 | 2.11 | 2.53 | 1.76 |
-| counts lost, 100 kHz Poisson train of 400 hits (%) | stretch, at most 10 | 9.75 | 12.0 | 8.75 | 12.75 | 8.25 |
-| ENC from the threshold scan on the model (e) | | 226 | 227 | 229 | 258 | 202 |
+| worst block fit residual (% rms of the peak) | | 2.07 | 2.10 | 2.10 | 2.52 | 1.72 |
+| counts lost, 100 kHz Poisson train of 400 hits (%) | stretch, at most 10 | 9.75 | 12.0 | 8.75 | 13.25 | 8.25 |
+| ENC from the threshold scan on the model (e) | | 225 | 228 | 228 | 257 | 202 |
 | ENC from .noise on the schematic (e) | | 217 | 215 | 224 | 251 | 190 |
-| scan ENC against .noise ENC (%) | at most 15 | 4.2 | 5.2 | 2.2 | 3.0 | 6.0 |
-| scan sigma and its fit error (mV) | | 1.49 +- 0.05 | 1.38 +- 0.03 | 1.65 +- 0.06 | 1.52 +- 0.04 | 1.50 +- 0.05 |
-| CPU time of the agreement bench (s) | | 38 | 46 | 44 | 44 | 50 |
-| CPU time of the model bench (s) | | 110 | 110 | 111 | 106 | 132 |
+| scan ENC against .noise ENC (%) | at most 15 | 3.6 | 5.7 | 1.7 | 2.6 | 5.9 |
+| scan sigma and its fit error (mV) | | 1.49 +- 0.04 | 1.39 +- 0.03 | 1.64 +- 0.06 | 1.52 +- 0.04 | 1.50 +- 0.05 |
 
 The scan's sigma lies 2 to 6 % above the transistor output rms at every corner, which is more than the fit error alone. The peaks of the counted scan pulses spread by up to 0.8 mV (slow_hot), a part of sigma, because the slower holder has not fully settled after 10 pulses. The count loss misses the stretch limit at the slow corners, where the longer pulse keeps HITL high longer and more hits pile up. It is a property of the shaping time and the holder, which are the transistor design's, and the model only reports it.
 
-The planted fault `csa_feedback_cap` types the side of the preamplifier's feedback capacitor Cf as 7.165 um instead of 8.165 um. The preamplifier's charge gain rises by 14 % with the 20 units of Cpz unchanged, and the model gain at fast_cold reads 52.95 mV/fC against its limit of 48 (agreement bench at fast_cold on a patched copy, run by hand; the model still agrees with the patched transistors within 0.03 %). The planted fault `csa_feedback_cap` is that slip, and `spec:model_gain` must fail with it.
+The planted fault `csa_feedback_cap` types the side of the preamplifier's feedback capacitor Cf as 7.165 um instead of 8.165 um. The preamplifier's charge gain rises by 14 % with the 20 units of Cpz unchanged, and the model gain at fast_cold reads 52.95 mV/fC against its limit of 48 (agreement bench at fast_cold on a patched copy, run once outside the sign-off before the stage fits were reworked; the model still agrees with the patched transistors within 0.03 %). The planted fault `csa_feedback_cap` is that slip, and `spec:model_gain` must fail with it.
 
 ## Limits of the model
 

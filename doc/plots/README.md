@@ -39,4 +39,4 @@ The figures below were read off the runs that drew the committed pictures: one `
 | AOUT against the slow equilibrium at 10 us (mV) | 0.05 | -2.70 | wakeup_quiet |
 | settling mode's equilibrium above the slow one (mV) | 0.53 | 1.16 | wakeup_quiet |
 
-The gain, nonlinearity and peaking time of the gain runs agree with the Results table of the hoardcount README at every corner, to the digits given there. At 100 kHz the count loss is 9.75 % at tt and 12.75 % at slow_hot, as in the model bench. At slow_hot the settling mode has not reached its equilibrium when FAST falls at the earliest hand-back, so AOUT is 4.6 mV below the slow equilibrium then, and the slow loop brings it within 3 mV at 9.49 us.
+The gain, nonlinearity and peaking time of the gain runs agree with the Results table of the hoardcount README at every corner, to the digits given there. At 100 kHz the count loss is 9.75 % at tt and 12.75 % at slow_hot. The model and model_rates runs were made before the stage fits were reworked for the scipy release (design note on the stage fits). The sign-off run after that rework gives the same 9.75 % at tt, 13.25 % at slow_hot and a scan sigma of 1.49 mV (225 e) at tt, so the committed curves were not drawn again. At slow_hot the settling mode has not reached its equilibrium when FAST falls at the earliest hand-back, so AOUT is 4.6 mV below the slow equilibrium then, and the slow loop brings it within 3 mV at 9.49 us.
