@@ -99,19 +99,23 @@ The figures of the sign-off run are in the README.
 
 ## Benches and CPU
 
-| bench | what it runs | CPU at one corner |
+CPU times are user and system time of `signoff sim signoff/hoardcount.toml BENCH --corner tt` on 2026-12-22, on a machine that ran other work, so they spread by several percent (CPU time of the channel runs, design notes).
+
+| bench | what it runs | CPU at tt |
 |---|---|---|
-| gain | 0.5 to 10 fC, 20 us apart | 1.5 min |
+| gain | 0.5 to 10 fC, 20 us apart | 1.6 min |
 | noise | .noise at AOUT with each contributor, 1 fC pulse | 0.3 min |
-| wakeup | both equilibria from operating points; wake-up with hc_ctrl from power-down; runs with hits at 1.5, 5.0 and 5.9 us, with one 50 fC hit at 5.0 us, with hits at 3.9 and 7.6 us, and with a hit 0.2 us before the quiet run's FAST fall | 8 min |
-| handback | both equilibria, QUIET at the settling one, the hand-back from it | 0.1 min a sample |
+| wakeup | both equilibria from operating points; wake-up with hc_ctrl from power-down; runs with hits at 1.5, 5.0 and 5.9 us, with one 50 fC hit at 5.0 us, with hits at 3.9 and 7.6 us, with a hit 0.2 us before the quiet run's FAST fall, and with a 0.4 fC hit 1 us before it | 6.5 min |
+| handback | both equilibria, QUIET at the settling one, the hand-back from it | 0.2 min a sample |
 | holder_loop | loop broken across the injection resistor, both modes | 0.3 min |
-| pileup | 100 pulses of 5 fC at 100 kHz, FAST low | 6 min |
-| power | active then power-down, one transient | 0.5 min |
-| count | calibration; wake-up with hc_ctrl and hits before READY, below, inside and above the window, grazing each threshold; a second run with VTHH = VBL + 420 mV | 9 min |
+| pileup | 100 pulses of 5 fC at 100 kHz, FAST low | 4.2 min |
+| power | active then power-down, one transient | 0.4 min |
+| count | calibration; wake-up with hc_ctrl and hits before READY, below, inside and above the window, grazing each threshold; a second run with VTHH = VBL + 420 mV | 4.0 min |
 | stability | preamplifier and the four shaper loops, each broken in place | 0.4 min |
-| startup | operating-point reference; 10 us and 100 us supply ramps with EN high and hc_ctrl, held in reset until 1 us after the ramp | 3 min |
-| trim | per mismatch sample, trip points at every code and the trim choice | 0.15 min a sample |
+| startup | operating-point reference; 10 us and 100 us supply ramps with EN high and hc_ctrl, held in reset until 1 us after the ramp | 3.8 min |
+| trim | per mismatch sample, trip points at every code and the trim choice | 0.1 min a sample |
+| agreement | block runs for the model's parameters, one 5 fC hit on the model and on the transistors | 0.5 min |
+| model | block runs, .noise of the chain, a Poisson train and a threshold scan on the model | 1.3 min |
 
 ## Changes from the reviewed plan
 
