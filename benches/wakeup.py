@@ -67,6 +67,30 @@ def wake(folder, name, final):
     }
 
 
+def equilibria(logs):
+    """Both holder modes at rest, from the slow and settling runs; returns the slow loop's equilibrium."""
+    final = cr.echoed(logs["slow"], "aout_equilibrium")
+    settling = cr.echoed(logs["settling"], "aout_equilibrium")
+    hc.emit("aout_equilibrium_v", final)
+    hc.emit("aout_settling_v", settling)
+    hc.emit("mode_shift_mv", (settling - final) * 1e3)
+    return final
+
+
+def judge_quiet(folder, final):
+    """The quiet wake-up must settle and hand back once, with no status set."""
+    quiet = wake(folder, "quiet", final)
+    hc.check_corner(folder, quiet["temperature"], quiet["supply"])
+    if quiet["wake_us"] is None:
+        raise cr.BenchError(f"AOUT is still {quiet['error_end_mv']:.2f} mV from its equilibrium at the end of the run")
+    if any(quiet["status"].values()) or quiet["falls"] != 1:
+        raise cr.BenchError(f"the quiet wake-up did not hand back once and cleanly: {quiet['status']}, "
+                            f"{quiet['falls']} FAST falls")
+    for key in ("wake_us", "fast_fall_us", "error_before_fast_mv", "handback_step_mv", "error_10us_mv"):
+        hc.emit(key, quiet[key])
+    return quiet
+
+
 def main():
     folder, header, netlist, supply = cr.environment()
     cases = {
@@ -79,21 +103,8 @@ def main():
              ("settling", equilibrium_deck(header, netlist, True))]
     decks += [(name, wake_deck(header, netlist, name, hits)) for name, hits in cases.items()]
     logs = cr.run_parallel(folder, decks)
-    final = cr.echoed(logs["slow"], "aout_equilibrium")
-    settling = cr.echoed(logs["settling"], "aout_equilibrium")
-    hc.emit("aout_equilibrium_v", final)
-    hc.emit("aout_settling_v", settling)
-    hc.emit("mode_shift_mv", (settling - final) * 1e3)
-
-    quiet = wake(folder, "quiet", final)
-    hc.check_corner(folder, quiet["temperature"], quiet["supply"])
-    if quiet["wake_us"] is None:
-        raise cr.BenchError(f"AOUT is still {quiet['error_end_mv']:.2f} mV from its equilibrium at the end of the run")
-    if any(quiet["status"].values()) or quiet["falls"] != 1:
-        raise cr.BenchError(f"the quiet wake-up did not hand back once and cleanly: {quiet['status']}, "
-                            f"{quiet['falls']} FAST falls")
-    for key in ("wake_us", "fast_fall_us", "error_before_fast_mv", "handback_step_mv", "error_10us_mv"):
-        hc.emit(key, quiet[key])
+    final = equilibria(logs)
+    quiet = judge_quiet(folder, final)
 
     # hits placed from the quiet run's FAST fall
     fall = quiet["fast_fall_us"] * 1e-6

@@ -51,6 +51,15 @@ def save(figure, name, source):
         raise hc.MeasurementError(f"{path} is {path.stat().st_size} bytes, more than {LARGEST_BYTES}")
 
 
+def finish(figure, axis, xlabel, ylabel, name, source, **legend):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, alpha=0.3)
+    axis.legend(**{"fontsize": "small", **legend})
+    figure.tight_layout()
+    save(figure, name, source)
+
+
 def pulses(runs):
     folder = run_folder(runs, "gain", "tt")
     time, aout = gain_post.read_trace(folder)
@@ -59,12 +68,7 @@ def pulses(runs):
         window = (time > step - 0.5e-6) & (time < step + 3e-6)
         axis.plot((time[window] - step) * 1e6, (aout[window] - pulse.baseline) * 1e3, label=f"{charge:g} fC")
     axis.set_title("AOUT pulses, gain bench at tt")
-    axis.set_xlabel("time from the injection (us)")
-    axis.set_ylabel("AOUT above its baseline (mV)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize="small")
-    figure.tight_layout()
-    save(figure, "pulses.png", folder)
+    finish(figure, axis, "time from the injection (us)", "AOUT above its baseline (mV)", "pulses.png", folder)
 
 
 def peak_charge(runs):
@@ -122,12 +126,8 @@ def wakeup(runs):
     axis.set_ylim(-8, 8)
     axis.set_xlim(0, 25)
     axis.set_title("quiet wake-up, wakeup_quiet bench (extracted holder and hc_rc_out)", fontsize="medium")
-    axis.set_xlabel("time from the enable edge (us)")
-    axis.set_ylabel("AOUT minus the slow equilibrium (mV)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize="x-small", loc="lower right")
-    figure.tight_layout()
-    save(figure, "wakeup.png", runs / "wakeup_quiet")
+    finish(figure, axis, "time from the enable edge (us)", "AOUT minus the slow equilibrium (mV)", "wakeup.png",
+           runs / "wakeup_quiet", fontsize="x-small", loc="lower right")
 
 
 def holder_loop(runs):
@@ -200,12 +200,7 @@ def scurve(runs):
     axis.plot((dense - model_bench.VBL_V) * 1e3, hc.scurve(dense, fit.mean, fit.sigma),
               label=f"erf fit, sigma {fit.sigma * 1e3:.2f} mV = {values['scan_enc_e']:.0f} e")
     axis.set_title("threshold scan on the chain model at tt (model bench)")
-    axis.set_xlabel("low threshold above VBL (mV)")
-    axis.set_ylabel("fraction counted")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize="small")
-    figure.tight_layout()
-    save(figure, "scurve.png", folder)
+    finish(figure, axis, "low threshold above VBL (mV)", "fraction counted", "scurve.png", folder)
 
 
 def count_loss(runs):
@@ -223,14 +218,10 @@ def count_loss(runs):
     axis.annotate("stretch limit, 10 % at 100 kHz", (100, 10), xytext=(6, 6), textcoords="offset points",
                   fontsize="small")
     axis.set_title("counts lost on the chain model (model_rates bench)")
-    axis.set_xlabel(f"rate of a Poisson train of {model_bench.TRAIN_HITS} hits of 5 fC (kHz)")
-    axis.set_ylabel("counts lost (%)")
     axis.set_xlim(0, None)
     axis.set_ylim(0, None)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize="small")
-    figure.tight_layout()
-    save(figure, "count_loss.png", runs / "model_rates")
+    finish(figure, axis, f"rate of a Poisson train of {model_bench.TRAIN_HITS} hits of 5 fC (kHz)", "counts lost (%)",
+           "count_loss.png", runs / "model_rates")
 
 
 if __name__ == "__main__":
