@@ -49,7 +49,7 @@ Other figures of the same run: the two holder modes settle 0.2 to 1.2 mV apart, 
 
 The main curves are in `doc/plots/`, drawn by `make plots` from its own runs: the pulses, peak against charge, the quiet wake-up, the holder's loop gain, the output noise, the threshold scan and the count loss on the chain model, and the two layouts. Their README gives the bench and corner behind each picture.
 
-Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons. CI prints that list.
+Rows and cases that are not met are listed in `signoff/pending` with their best figures and reasons. CI prints that list. Every part of the specification is built.
 
 ## Sign-off
 
