@@ -15,7 +15,7 @@ hoardcount is one photon-counting channel for a pixel of a CZT detector, on IHP 
 |---|---|
 | hc_bias | mirrors IBIAS to every block, sets VCM, holds a constant-gm reference for the holder, and asserts BIASOK |
 | hc_csa | folded-cascode charge amplifier, Cf with the PMOS feedback Mf, and the pole-zero copy Mpz with Cpz |
-| hc_cr, hc_rc, hc_rc_out | CR stage and three active RC integrators; the last one takes the holder's correction current at its summing node |
+| hc_cr, hc_rc, hc_rc_out | CR stage and three active RC integrators, the last of which takes the holder's correction current at its summing node |
 | hc_holder | baseline holder with a slow integrating loop and a settling mode, and the QUIET window detector |
 | hc_comparator | continuous-time comparator with hysteresis and a 3-bit current trim, one for each threshold |
 | hc_ctrl | wake-up sequence, holder mode, status and the 16-bit window counter, synthesisable SystemVerilog |
@@ -48,7 +48,7 @@ Every figure below names its source. Transistor figures come from the sign-off r
 | EN | in | CMOS | 1 = active, 0 = power-down |
 | AOUT | out | VBL, up to VBL + 0.47 V at 10 fC | shaper output, for probing |
 | HITL, HITH | out | CMOS | comparator outputs, 1 while AOUT is above the threshold |
-| clk, rst_n | in | CMOS | hc_ctrl clock and asynchronous reset; rst_n stays low until VDD is in range |
+| clk, rst_n | in | CMOS | hc_ctrl clock and asynchronous reset, with rst_n low until VDD is in range |
 | READY | out | CMOS | 1 once the wake-up has ended and window hits are counted |
 | STATUS[1:0] | out | CMOS | bias never came (bit 1), wake-up timed out (bit 0) |
 | COUNT[15:0] | out | CMOS | window hits, saturating at 65535, kept through power-down |
@@ -77,7 +77,7 @@ If BIASOK does not rise within 4 us of the synchronised enable, STATUS[1] is set
 | FAST fall + 1 us | READY, window hits counted from here |
 | 20 us after the synchronised enable | time-out: FAST falls even without QUIET, and STATUS[0] is set |
 
-The clock times every step, so these times hold at every corner; only the settling of AOUT within its 3 mV band varies (7.17 to 9.49 us, wakeup bench). A hit during settling delays the hand-back by the 2 us hold and is not counted. A hit within about 0.5 us after the hand-back takes it back, and the hold starts over. Two cases stand unmet in the pending list: a 5 fC hit 0.2 us before the hand-back leaves AOUT 1.0 to 16.5 mV from its equilibrium at 10 us after the enable edge, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.7 to 6.5 mV.
+The clock times every step, so these times hold at every corner. Only the settling of AOUT within its 3 mV band varies (7.17 to 9.49 us, wakeup bench). A hit during settling delays the hand-back by the 2 us hold and is not counted. A hit within about 0.5 us after the hand-back takes it back, and the hold starts over. Two cases stand unmet in the pending list: a 5 fC hit 0.2 us before the hand-back leaves AOUT 1.0 to 16.5 mV from its equilibrium at 10 us after the enable edge, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.7 to 6.5 mV.
 
 ## Electrical characteristics
 
@@ -137,7 +137,7 @@ Each comparator trips at its threshold plus its offset and has a hysteresis of 8
 | bench reference, 5 uA from VDD | 6.1 |
 | channel | 729.9 |
 
-The figures come from one operating point in the counting mode with each block fed through its own 0 V source (`make power-blocks`, schematics). The channel draws 0.48 mW at slow_cold and up to 0.96 mW at fast_cold; the limit holds at typical alone. hc_ctrl is not included: it is logic on the kit's standard cells, clocked at 20 MHz, and its power was not simulated.
+The figures come from one operating point in the counting mode with each block fed through its own 0 V source (`make power-blocks`, schematics). The channel draws 0.48 mW at slow_cold and up to 0.96 mW at fast_cold, and the limit holds at typical alone. hc_ctrl is not included. It is logic on the kit's standard cells, clocked at 20 MHz, and its power was not simulated.
 
 ## Chain model
 
@@ -164,7 +164,7 @@ hc_ctrl has 66 flops and 359 standard cells after routing on the kit's stock cel
 | worst hold slack, 5 % derate (ns) | at least 0 | 0.372 | 0.096 | flow bench, stock OpenROAD flow |
 | detailed routing violations | 0 | 0 | | flow bench, stock OpenROAD flow |
 
-The flow stops after detailed routing and fill, so the routing violations are the router's own count. No GDS of the logic is streamed, and neither KLayout's DRC nor an LVS runs on it; the flow's LVS target fails as installed.
+The flow stops after detailed routing and fill, so the routing violations are the router's own count. No GDS of the logic is streamed, and neither KLayout's DRC nor an LVS runs on it. The flow's LVS target fails as installed.
 
 ## Area
 
@@ -209,8 +209,8 @@ The 32-channel prototype described in "Test of a 32-Channel Prototype ASIC for P
 
 | figure | published prototype | hoardcount | conditions that differ |
 |---|---|---|---|
-| gain | 396 mV/fC measured at its highest gain setting (400 designed) | 35.9 to 46.7 mV/fC over five corners | 0.25 um CMOS (Table I) at 2.5 V with four gain settings; hoardcount has one gain, sized for a 1.2 V swing |
-| ENC | 362 e measured from S-curves (200 designed) | 190 to 251 e on the schematic from .noise, 202 to 257 e from the model's threshold scan | the prototype's figure includes the oscillation of its baseline holder; hoardcount's is a simulation of one channel without coupling from neighbours |
+| gain | 396 mV/fC measured at its highest gain setting (400 designed) | 35.9 to 46.7 mV/fC over five corners | 0.25 um CMOS (Table I) at 2.5 V with four gain settings, where hoardcount has one gain sized for a 1.2 V swing |
+| ENC | 362 e measured from S-curves (200 designed) | 190 to 251 e on the schematic from .noise, 202 to 257 e from the model's threshold scan | the prototype's figure includes the oscillation of its baseline holder, while hoardcount's is a simulation of one channel without coupling from neighbours |
 | power per channel | 1.04 mW measured, with the bias circuits (1 mW designed) | 0.730 mW at tt, with the bias block | hoardcount powers the channel only while a part is under the detector, and draws 0.09 uA in power-down |
-| threshold spread after trim | at most 16.29 mV after 3-bit trim, across channels | 0.57 and 0.67 mV sigma over 30 mismatch samples | the prototype's figure is the largest variance across its channels after gain and threshold compensation; hoardcount's is local mismatch of one channel's comparators at one corner, thresholds from the bench |
-| baseline holder stability | oscillation of the holder named as the main cause of the missed noise target | slow loop 86.9 to 88.1 deg, settling mode 78.0 to 82.1 deg of phase margin at five corners, extracted | the prototype has one holder mode; hoardcount's two modes are judged separately |
+| threshold spread after trim | at most 16.29 mV after 3-bit trim, across channels | 0.57 and 0.67 mV sigma over 30 mismatch samples | the prototype's figure is the largest variance across its channels after gain and threshold compensation, while hoardcount's is local mismatch of one channel's comparators at one corner, thresholds from the bench |
+| baseline holder stability | oscillation of the holder named as the main cause of the missed noise target | slow loop 86.9 to 88.1 deg, settling mode 78.0 to 82.1 deg of phase margin at five corners, extracted | the prototype has one holder mode, and hoardcount's two modes are judged separately |
