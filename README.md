@@ -76,7 +76,7 @@ The machine provides ngspice 45, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD wit
 
 `bash .ci/run` is what CI runs: it checks the tools and calls `make test`.
 
-The clean-clone run of `.ci/run` on 2026-12-22 took 23 minutes of wall time on 8 cores (168 CPU minutes) with nothing else on the machine. The channel's rows took 20 minutes of that, its four planted faults 2 minutes, and the drawn blocks under a minute each. The longest bench is wakeup, at 4 to 6.5 minutes a corner of wall time in that run (six wake-ups of 26 us each with hc_ctrl in the loop, four at once), followed by pileup and count at 4 to 5.5 minutes.
+Two clean-clone runs of `.ci/run` on 2026-12-22 took 23 and 20 minutes of wall time on 8 cores (168 and 147 CPU minutes) with nothing else on the machine, and gave the same figures. The channel's rows took 18 to 20 minutes of that, its four planted faults 1.5 to 2 minutes, and the drawn blocks under a minute each. The longest bench is wakeup, at 4 to 6.5 minutes a corner of wall time in that run (six wake-ups of 26 us each with hc_ctrl in the loop, four at once), followed by pileup and count at 4 to 5.5 minutes.
 
 ## Documents
 
