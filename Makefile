@@ -74,7 +74,8 @@ signoff: venv logic model layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # the channel at typical, with its logic, and what it counted
-count: venv logic layout
+# the configuration loads the chain model, so count builds it too
+count: venv logic layout model
 	$(SIGNOFF) sim $(CONFIG) count --corner tt
 
 # comparator trip points over the threshold range, codes 0, 4 and 7

@@ -61,7 +61,7 @@ The machine provides ngspice 45, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD wit
 
 | command | what it does |
 |---|---|
-| `make count` | builds the venv, hc_ctrl and both layouts, runs the whole channel with its logic at tt: wake-up from power-down, then hits below, inside and above the window, and prints what it counted |
+| `make count` | builds the venv, hc_ctrl, the chain model and both layouts, runs the whole channel with its logic at tt: wake-up from power-down, then hits below, inside and above the window, and prints what it counted |
 | `make test` | builds everything, runs the measurement tests and the co-simulation tests of hc_ctrl, then the whole sign-off run on every configuration in `signoff/` |
 | `make layout` | draws hc_holder and hc_rc_out into `build/layout/` |
 | `make plots` | runs the gain, noise, holder_loop and model benches and the sweeps benches wakeup_quiet and model_rates into `build/plots/`, then draws the curves and the layouts in `doc/plots/` |
