@@ -80,7 +80,13 @@ vclock_control clock_control 0 0.5
 
 def deck(title, header, netlist, thresholds, body, control, reltol=1e-4):
     """A channel deck. A bench that judges counts or a shift of many mV may pass reltol=1e-3, which runs
-    a third faster and moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt."""
+    a third faster and moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt.
+
+    Every node gets 1 TOhm to ground (rshunt), under 1 pA at any node of the channel against the
+    detector's 4 nA. Without it the pileup train stopped with 'timestep too small' at IN or the
+    detector diode about 1 us after its first hit at tt and fast_cold, once the preamplifier had its
+    precharge capacitor on IN.
+    """
     low, high = thresholds
     return f"""{title}
 .include {header}
@@ -89,7 +95,7 @@ def deck(title, header, netlist, thresholds, body, control, reltol=1e-4):
 {bench_text("frontend.sp")}
 .param vthl={low} vthh={high}
 {bench_text("channel.sp")}
-.options method=gear reltol={reltol:g}
+.options method=gear reltol={reltol:g} rshunt=1e12
 {body}
 .control
 set num_threads=1

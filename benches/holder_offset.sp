@@ -10,7 +10,8 @@ vaout aout 0 0.3
 vsum sum 0 0.36
 vch xh.ch 0 0.42
 vvcm vcm 0 0.36
-xh vdd 0 aout vbl vcm sum fast en ib ibc quiet hc_holder
+xh vdd 0 aout vbl vcm sum fast en ib ibc quiet prst hc_holder
+vprst prst 0 0
 .control
 set num_threads=1
 foreach vc 0.25 0.3 0.35 0.4 0.45 0.5

@@ -10,7 +10,8 @@ vaout aout 0 0.3
 vsum sum 0 0.36
 vch xh.ch 0 0.45
 vvcm vcm 0 0.36
-xh vdd 0 aout vbl vcm sum fast en ib ibc quiet hc_holder
+xh vdd 0 aout vbl vcm sum fast en ib ibc quiet prst hc_holder
+vprst prst 0 0
 cquiet quiet 0 10f
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ xrc2 VDD VSS rc1out rc2out vcm irc2 EN hc_rc rin=50k rf=73.2k c=1.844p
 xout VDD VSS rc2out AOUT sum vcm iout EN hc_rc_out
 
 * baseline holder and discriminators
-xhld VDD VSS AOUT VBL vcm sum FAST EN ihld ihldc QUIET hc_holder
+xhld VDD VSS AOUT VBL vcm sum FAST EN ihld ihldc QUIET PRST hc_holder
 xcmpl VDD VSS AOUT VTHL icmpl EN TRIML0 TRIML1 TRIML2 HITL hc_comparator
 xcmph VDD VSS AOUT VTHH icmph EN TRIMH0 TRIMH1 TRIMH2 HITH hc_comparator
 

@@ -150,6 +150,16 @@ xmgzn gpz PRST OUT VSS sg13_lv_nmos w=0.5u l=0.13u       ; with xmgzr passes the
 xmgzs gpz prstb vgf VSS sg13_lv_nmos w=0.5u l=0.13u      ; reset switch, minimum size
 xmgvr vgf PRST VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; reset switch, minimum size
 
+* precharge of cf at the reset release
+* Left alone, OUT would climb to its level on the detector leakage (4 nA into cf, about 6 us), and
+* any mismatch of the mf:mpz ratio turns that climb into a baseline drift that outlasts the hand-back.
+* The falling edge of prsti puts cpre's charge on IN, so OUT steps close to its level at once, and the
+* same edge takes twenty times that charge from PZ, so the step does not reach the shaper.
+xmpi_p prsti prstb VDD VDD sg13_lv_pmos w=2u l=0.13u     ; local copy of PRST, switches after the reset switch is off
+xmpi_n prsti prstb VSS VSS sg13_lv_nmos w=1u l=0.13u     ; local copy of PRST
+xcpre prsti IN cap_cmim w=4.082u l=4.082u                ; 25 fF, OUT steps by 0.27 to 0.33 V against 0.2 to 0.25 V needed
+xcpzc prsti PZ cap_cmim w=18.26u l=18.26u                ; 500 fF, twenty times cpre as cpz is twenty times cf
+
 * power-down: OUT to VDD so that mf still feeds the detector leakage
 xmoff OUT EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u          ; power-down clamp, minimum size
 .ends hc_csa

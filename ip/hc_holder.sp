@@ -1,4 +1,4 @@
-.subckt hc_holder VDD VSS AOUT VBL VCM SUM FAST EN IB IBC QUIET
+.subckt hc_holder VDD VSS AOUT VBL VCM SUM FAST EN IB IBC QUIET PRST
 
 * control inverters
 xmen_p enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u          ; minimum inverter or gate
@@ -45,11 +45,11 @@ xmts ts psl VDD VDD sg13_lv_pmos w=4u l=10u ng=4         ; slow tail, half of 50
 xmtf tf pb VDD VDD sg13_lv_pmos w=1u l=12.5u             ; fast tail, 0.8 uA; more pushes the pair out of weak inversion and moves the level at the hand-back
 xmtsw ts fastb tf VDD sg13_lv_pmos w=1u l=1u              ; long, its off leakage at 105 C is small against the slow tail
 * A wide mirror leaks as much as the slow current at ff 105 C and its diode collapses to a few mV,
-* so the mirror is long and narrow (w/l 1/16) and the pair is sized to the same inversion level
-* (w/l 1/4 pmos). Their gm/id then move together between modes, the mirror's mismatch is
-* referred to the input alike, and the settled level moves by 0.2 to 0.4 mV sigma at the hand-back.
-xme1 e1 VBL ts VDD sg13_lv_pmos w=4u l=16u               ; 64 um2, 0.28 mV vt sigma
-xme2 ch AOUT ts VDD sg13_lv_pmos w=4u l=16u              ; matches xme1
+* so the mirror is long and narrow (w/l 1/16). The pair is wide (w/l 4), in weak inversion even at
+* the fast tail, so the settling mode runs at twice the speed of a pair sized like the mirror and
+* settles within the earliest hand-back at the slow corners.
+xme1 e1 VBL ts VDD sg13_lv_pmos w=16u l=4u               ; 64 um2, 0.28 mV vt sigma
+xme2 ch AOUT ts VDD sg13_lv_pmos w=16u l=4u              ; matches xme1
 
 * mirror with an output cascode, so the output sits at the diode's vds in both modes
 xme3 e1 e1 VSS VSS sg13_lv_nmos w=0.5u l=8u               ; small, its gate charge at the mode change lands on CH (2 pF gave a 5 mV step)
@@ -82,6 +82,11 @@ xch8 ch VSS cap_cmim w=25.77u l=25.77u                  ; ch unit
 xch9 ch VSS cap_cmim w=25.77u l=25.77u                  ; ch unit
 xch10 ch VSS cap_cmim w=25.77u l=25.77u                 ; ch unit
 xmchr ch enb VBL VSS sg13_lv_nmos w=0.3u l=2u            ; long, little off leakage at 105 C
+
+* CH parked at VCM during the preamplifier reset, since the injection pair is referred to VCM. At the
+* slow corners the settling mode then starts some 20 mV from its settled level, against 90 mV from VBL.
+xmcv1 ch PRST cv VSS sg13_lv_nmos w=0.5u l=2u            ; charges 10 pF within the reset, long for little leakage at ff 105 C
+xmcv2 cv EN VCM VSS sg13_lv_nmos w=0.5u l=2u             ; open in power-down, where VCM is grounded and VBL holds CH
 
 * quiet window
 * Each edge is a 2:1 pmos pair in weak inversion, so it trips where the wider side's excess
