@@ -6,13 +6,14 @@ handback: the hand-back from the settling mode's equilibrium, judged against the
 .options method=gear reltol=1e-4
 
 * The transient starts at 7.0 us after the enable edge, with the settling mode at rest. FAST falls
-* at 7.5 us, the earliest hand-back of the logic (go about 0.4 us after the enable edge, then 140
-* clock cycles), with the 2 ns edge of the logic's output bridge. The error is read at 10 us.
+* at 7.2 us, where the quiet wake-up drops it at every corner (go about 0.2 us after the enable edge,
+* then 140 clock cycles), with the 2 ns edge of the logic's output bridge. The error is read at 10 us
+* after the enable edge, as the wake-up rows read it.
 
 ven en 0 {vdd}
 vprst prst 0 0
 vfast fast fall dc 0
-vfall fall 0 pwl(0 0 0.5u 0 0.502u {-vdd})
+vfall fall 0 pwl(0 0 0.2u 0 0.202u {-vdd})
 vtl0 tl0 0 0
 vtl1 tl1 0 0
 vtl2 tl2 0 {vdd}
@@ -52,8 +53,8 @@ end
 * the hand-back itself
 save v(aout) v(fast)
 tran 2n 3u 0 5n
-meas tran before_v find v(aout) at=0.45u > /dev/null
-meas tran after_v find v(aout) at=1.0u > /dev/null
+meas tran before_v find v(aout) at=0.15u > /dev/null
+meas tran after_v find v(aout) at=0.7u > /dev/null
 meas tran judged_v find v(aout) at=3u > /dev/null
 let error_signed_mv = (judged_v - $slow_level)*1000
 let error_mv = abs(error_signed_mv)

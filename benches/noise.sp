@@ -24,7 +24,8 @@ set num_threads=1
 
 * noise runs ahead of the save, because ngspice aborts a noise analysis after a save
 * the trailing 1 (points per summary) makes noise1 hold the density of every device
-noise v(aout) vq dec 20 10 1g 1
+* the band reaches 10 GHz, because the induced gate noise of the holder pair on AOUT falls slowly above 1 GHz
+noise v(aout) vq dec 20 10 10g 1
 setplot noise1
 write noise_density.raw
 setplot noise2
