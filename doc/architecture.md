@@ -9,11 +9,11 @@ This document describes the design as built. It replaces the plan of the first d
 | cell | function | main values |
 |---|---|---|
 | hc_bias | sinks the 5 uA IBIAS from the bench and mirrors it to every block as 5 uA (10 uA to the preamplifier); VCM from an NMOS diode at 10 uA near the preamplifier input density, with 2 pF; a weak-inversion constant-gm reference (1 uA, I = n UT ln 4 / R with R = 52 kOhm rppd) with a start-up circuit, for the holder; BIASOK; opens IBIAS and cuts every current when EN is low |
-| hc_csa | NMOS input (40/0.7 um), PMOS input-branch source (13 units of the 10 uA diode) whose gate is filtered by three long PMOS in triode and 8 pF, bypassed while PRST is high; folded PMOS cascode and degenerated NMOS sink; Cf = 100 fF; Mf = two PMOS units of 0.15/30 um at 2 nA each, in moderate inversion; Mpz = 40 Mf units and Cpz = 20 Cf units; gate bias from a replica of 20 Mf units at 40 nA; PRST closes an NMOS switch across Cf, pulls Mf's gate to ground and parks Mpz's gates at OUT; while EN is low a PMOS pulls the output to VDD, so Mf still feeds the detector leakage | 10 mV/fC |
+| hc_csa | NMOS input (40/0.7 um), PMOS input-branch source (13 units of the 10 uA diode) whose gate is filtered by three long PMOS in triode and 8 pF, bypassed while PRST is high; folded PMOS cascode and degenerated NMOS sink; Cf = 100 fF; Mf = two PMOS units of 0.15/30 um at 2 nA each, in moderate inversion; Mpz = 40 Mf units and Cpz = 20 Cf units; gate bias from a replica of 20 Mf units at 40 nA; PRST closes an NMOS switch across Cf, pulls Mf's gate to ground and parks Mpz's gates at OUT; at PRST's fall a local copy of PRST puts 25 fF of charge on IN and takes 500 fF from PZ, so OUT steps to its level at once and the shaper sees no pulse; while EN is low a PMOS pulls the output to VDD, so Mf still feeds the detector leakage | 10 mV/fC |
 | hc_cr | two-stage Miller amplifier (PMOS input pair 64/1 um in eight fingers at 24 uA, NMOS output stage at 24 uA, 1 pF with a nulling resistor); Cpz into a virtual ground at VCM with Rd = 159 kOhm in parallel with Cd = 850 fF | charge gain 2.35, tau 135 ns |
 | hc_rc | the same amplifier with 1.5 pF and a 4.7 kOhm nulling resistor, for phase margin at fast and cold; inverting integrator with Rin, Rf and C as instance parameters | RC 1: 33 k, 54.7 k, 2.47 pF, gain 1.66; RC 2: 50 k, 73.2 k, 1.84 pF, gain 1.46 |
 | hc_rc_out | two-stage Miller amplifier (PMOS pair of four 8/1 um units on each side, 8 uA tail); its summing node is a port for the holder; drawn | 100 k, 360 k, 389 fF, gain 3.6, tau 140 ns |
-| hc_holder | error amplifier (PMOS pair 4/16 um, NMOS mirror 0.5/8 um with an output cascode biased by a replica stack) on CH = 10 pF; injection pair (PMOS, 2.4 uA tail, 50 kOhm degeneration, referred to VCM) with a 0.5 uA sink into the summing node of hc_rc_out; QUIET window from two comparators with 2:1 input pairs; drawn | see below |
+| hc_holder | error amplifier (PMOS pair 16/4 um, NMOS mirror 0.5/8 um with an output cascode biased by a replica stack) on CH = 10 pF, parked at VCM while PRST is high; injection pair (PMOS, 2.4 uA tail, 50 kOhm degeneration, referred to VCM) with a 0.5 uA sink into the summing node of hc_rc_out; QUIET window from two comparators with 2:1 input pairs; drawn | see below |
 | hc_comparator | complementary input pair summed into two PMOS diodes, replica gain stage, output inverter; hysteresis from three switched units after the output; trim from seven switched units on each side plus one fixed unit | hysteresis 8.1 mV, trim 2.5 mV per code at tt |
 | hc_ctrl | SystemVerilog, in Icarus through d_cosim in the channel benches | clock 20 MHz |
 
@@ -37,7 +37,7 @@ Every loop passes through one series rppd resistor that exists so that the stabi
 | TRIML0..2, TRIMH0..2 | digital in | CMOS | trim codes, held static, code 4 is the centre |
 | EN | digital in | CMOS | 1 = active |
 | FAST | digital in | CMOS | holder mode from hc_ctrl, 1 = settling mode |
-| PRST | digital in | CMOS | preamplifier reset from hc_ctrl |
+| PRST | digital in | CMOS | preamplifier reset from hc_ctrl; also parks CH at VCM |
 | AOUT | analog out | 0.10 to 0.85 V | shaper output, baseline at VBL |
 | HITL, HITH | digital out | CMOS | 1 while AOUT is above the threshold |
 | QUIET | digital out | CMOS | 1 while AOUT is within n UT ln 2 of VBL (about 23 mV at -40 C, 30 mV at 27 C, 39 mV at 105 C) |
@@ -51,7 +51,9 @@ Each of the two comparison nodes of hc_bias compares a copy of one current with 
 
 Both modes are one integrator: the error amplifier's output current charges CH, and CH's voltage steers the injection pair. FAST switches the error amplifier's tail between 25 nA (slow mode) and 0.8 uA (settling mode) and, with it, the replica that biases the mirror's output cascode.
 
-The mirror is long and narrow (w/l 1/16), because a wide NMOS at ff 105 C leaks as much as the 12 nA per side of the slow mode. The pair (w/l 1/4 PMOS) is sized to the mirror's inversion level, so their gm/ID move together when the tail changes and the mirror's mismatch is referred to the input alike in both modes. The mirror is also small, because its diode's gate charge leaves through CH when the tail falls: a 100 fF capacitor slows the cascode replica to the diode's pace, and a 9 fF capacitor from FAST's inverter to CH puts the diode's charge back.
+The mirror is long and narrow (w/l 1/16), because a wide NMOS at ff 105 C leaks as much as the 12 nA per side of the slow mode. The pair is wide (w/l 4 PMOS), so it stays in weak inversion at the fast tail as well, and the settling mode runs at 0.2 to 0.5 of the last integrator's pole. The mirror's mismatch is then referred to the input differently in the two modes, which spreads the mode shift to about 1.1 mV sigma. The mirror is small, because its diode's gate charge leaves through CH when the tail falls: a 100 fF capacitor slows the cascode replica to the diode's pace, and a 9 fF capacitor from FAST's inverter to CH puts most of the diode's charge back.
+
+While PRST is high, CH is parked at VCM through two long switches in series (PRST and EN), since the injection pair is referred to VCM. At the slow corners this starts the settling mode some 20 mV from its settled level instead of 90 mV from VBL.
 
 Each QUIET edge is a 2:1 PMOS pair of 8/2 um units in weak inversion. Its mirror output drives a replica of the mirror diode loaded by half the tail, so the edge trips with both mirror drains at the same voltage, at n UT ln 2 from VBL.
 

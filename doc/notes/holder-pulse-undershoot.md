@@ -14,6 +14,6 @@ The attempts below were run on the pileup train at tt, on the schematic of hc_ho
 
 With the tail cut, what remains is the charge of the mirror diode: when the tail stops, the diode's gate falls by about n UT ln 16 and the mirror takes that charge (some 8 fC) out of CH, which the run showed as a 0.7 mV drop of CH while the tail was cut. Disconnecting the mirror output removes it, but then nothing pulls CH down while AOUT stays above the window, and the sink that stood in for the trickle was not sized correctly in the one run made.
 
-The cut also stopped every gear run of the train about 1 us after a hit, as AOUT re-entered the window, with the trouble reported at IN or the detector diode. Without the cut the same deck ran 300 us with gear. The cause was not found; the options rshunt, gmin, a larger itl4, a detector of ideal current and a slower gate did not cure it, and trapezoidal integration did for attempts 1 and 2 only.
+The cut also stopped every gear run of the train about 1 us after a hit, as AOUT re-entered the window, with the trouble reported at IN or the detector diode. Without the cut the same deck ran 300 us with gear. The cause was not found. The options rshunt, gmin, a larger itl4, a detector of ideal current and a slower gate did not cure it. Trapezoidal integration did for attempts 1 and 2, and so did gear with abstol=1e-13 and chgtol=1e-16 for attempt 1, at twice the CPU time; both gave the same baseline within 0.1 mV over 300 us.
 
 The holder as built keeps the linear slow loop at 25 nA. The undershoot row stays in the pending list. A cut that keeps the mirror biased (for example the error pair's AOUT input switched to a held copy of the baseline) and the numerical stop are where the next attempt starts.
