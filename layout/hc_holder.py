@@ -26,6 +26,8 @@ COMP_SIDE = 2.45
 CAP_GAP = 2.2
 
 # metal 2 tracks, bottom to top; the core channel has the mirror row below it and the error pair above
+# e1 takes the core channel's top track, next to tf and rf, which run only right of the error pair, because
+# its wiring capacitance adds to the hand-back step.
 CHANNELS = {
     "bias": ["inj", "IB", "IBC", "enb", "pb", "nd", "psl", "pc"],
     "inject": ["VSS", "inj", "s1", "s2", "VCM", "ch", "pb", "it", "pc", "qhx", "qlx"],
@@ -34,17 +36,23 @@ CHANNELS = {
     "window_p": ["qt", "qha", "qhb", "VBL", "AOUT", "qt2", "qla", "qlb", "pb", "pc", "psl", "enb", "EN", "FAST",
                  "fastb", "qhx", "qhu", "qlx", "qn", "QUIET"],
     "diodes": ["pb", "nd", "qt", "qt2", "psl"],
-    "core": ["enb", "rm", "m2", "e1", "ch", "VBL", "rc", "AOUT", "ts", "tf", "rf", "fastb"],
+    "core": ["enb", "EN", "PRST", "VCM", "rm", "m2", "cv", "ch", "rc", "AOUT", "ts", "VBL", "fastb", "tf", "rf",
+             "e1"],
     "tails": ["rc", "ts", "tf", "rf", "pb", "psl"],
     "passive": ["fastb", "VSS", "SUM", "inj", "it", "s1", "s2", "VDD", "rc", "pc", "ch"],
 }
 
 # metal 3 lines left of the rings, one column each, ch between static neighbours
 LINKS = ["fastb", "FAST", "EN", "QUIET", "qn", "qhu", "qha", "qhb", "qla", "qlb", "qhx", "qlx", "qt", "qt2", "AOUT",
-         "VBL", "ch", "pb", "psl", "nd", "s1", "s2", "it", "inj", "enb", "pc"]
+         "VBL", "ch", "VCM", "pb", "psl", "nd", "s1", "s2", "it", "inj", "enb", "pc"]
+
+# error pair units in Thue-Morse order (A is xme1), which cancels linear and quadratic gradients
+# Each side has two units of either orientation, and the e1 drains face the middle.
+PAIR = [(["ts", "e1"], "VBL"), (["ch", "ts"], "AOUT"), (["ts", "ch"], "AOUT"), (["ts", "e1"], "VBL"),
+        (["ch", "ts"], "AOUT"), (["e1", "ts"], "VBL"), (["e1", "ts"], "VBL"), (["ts", "ch"], "AOUT")]
 
 PORTS = {"IB": "bias", "IBC": "bias", "VBL": "window_p", "AOUT": "window_p", "VCM": "inject", "SUM": "passive",
-         "EN": "window_n", "FAST": "window_n", "QUIET": "window_n"}
+         "EN": "window_n", "FAST": "window_n", "QUIET": "window_n", "PRST": "core"}
 
 start("hc_holder")
 channels = {}
@@ -181,11 +189,11 @@ def step(l, ng=1):
 
 
 def core_n_row():
-    # mirror pair between the halves of the replica diode, its e1 column under those of the error pair,
-    # then the output cascode between the halves of the replica cascode
+    # mirror pair between the halves of the replica diode, the output cascode between the halves of the
+    # replica cascode, then the CH clamps
     tracks, y, rails = band("core", "ptap1", 1, up=True)
-    e1_x = column_x(LEFT + 2 * step(16), 16, 1)
-    x = dummy("nmos", e1_x - column_x(0, 8, 2) - 2 * step(8), y, 0.5, 8, rails, tracks)
+    anchors["e1"] = column_x(LEFT + 2 * step(8), 8, 2)
+    x = dummy("nmos", LEFT, y, 0.5, 8, rails, tracks)
     x = mos("nmos", x, y, 0.5, 8, 1, ["VSS", "rm"], "rm", rails, tracks)
     x = mos("nmos", x, y, 1, 8, 2, ["m2", "VSS", "e1"], "e1", rails, tracks)
     x = mos("nmos", x, y, 0.5, 8, 1, ["rm", "VSS"], "rm", rails, tracks)
@@ -196,35 +204,40 @@ def core_n_row():
     x = mos("nmos", x, y, 1, 4, 1, ["m2", "ch"], "rc", rails, tracks)
     x = mos("nmos", x, y, 1, 4, 1, ["rc", "rm"], "rc", rails, tracks)
     x = dummy("nmos", x, y, 1, 4, rails, tracks)
-    return mos("nmos", x, y, 0.3, 2, 1, ["VBL", "ch"], "enb", rails, tracks)
+    x = mos("nmos", x, y, 0.3, 2, 1, ["VBL", "ch"], "enb", rails, tracks)
+    x = mos("nmos", x, y, 0.5, 2, 1, ["ch", "cv"], "PRST", rails, tracks)
+    return mos("nmos", x, y, 0.5, 2, 1, ["cv", "VCM"], "EN", rails, tracks)
 
 
 def core_p_row():
-    # error pair BAAB of 2/16 um units between dummies, e1 in the middle, then the tail switches
-    tracks, y, rails = band("core", "ntap1", 2)
-    x = dummy("pmos", LEFT, y, 2, 16, rails, tracks)
-    for columns, gate in [(["ch", "ts"], "AOUT"), (["ts", "e1"], "VBL"), (["e1", "ts"], "VBL"),
-                          (["ts", "ch"], "AOUT")]:
-        x = mos("pmos", x, y, 2, 16, 1, columns, gate, rails, tracks)
-    x = dummy("pmos", x, y, 2, 16, rails, tracks)
+    # error pair of 4/4 um units between dummies, then the tail switches
+    # The sixth unit's e1 drain lies over the mirror's e1 column, and the last switch's rc drain over the
+    # replica cascode's, which keeps e1 and rc short.
+    tracks, y, rails = band("core", "ntap1", 4)
+    x = anchors["e1"] - column_x(0, 4, 0) - 6 * step(4)
+    x = dummy("pmos", x, y, 4, 4, rails, tracks)
+    for columns, gate in PAIR:
+        x = mos("pmos", x, y, 4, 4, 1, columns, gate, rails, tracks)
+    dummy("pmos", x, y, 4, 4, rails, tracks)
+    x = anchors["rc"] - column_x(0, 1, 1) - step(1)
     x = mos("pmos", x, y, 1, 1, 1, ["tf", "ts"], "fastb", rails, tracks)
     return mos("pmos", x, y, 1, 1, 1, ["rf", "rc"], "fastb", rails, tracks)
 
 
 def tails_row():
-    # fast tails, then the slow tail and its replica with their drains in common centroid
-    # Their drains reach the core channel on metal 3 lines through the error pair's row, where it has no
-    # pins, and rc goes on up through this row to xcrc; rc and ts stay short this way.
+    # slow tail and its replica with their drains in common centroid, then the fast tails
+    # Their drains reach the core channel on metal 3 lines through the error pair's row where it has no
+    # pins. rc rises straight from the replica cascode through both rows to xcrc.
     tracks, y, rails = band("tails", "ntap1", 1)
-    x = LEFT + 2.0
-    for drain in ["tf", "rf"]:
-        crossings.append((drain, column_x(x, 12.5, 1), "core", "tails"))
-        x = mos("pmos", x, y, 1, 12.5, 1, ["VDD", drain], "pb", rails, tracks)
-    tails_x = anchors["rc"] - column_x(0, 10, 5)
+    x = anchors["rc"] - column_x(0, 10, 5)
     crossings.append(("rc", anchors["rc"], "core", "tails"))
-    crossings.append(("ts", column_x(tails_x, 10, 7), "core", "tails"))
-    crossings.append(("rc", column_x(tails_x, 10, 4), "tails", "passive"))
-    return mos("pmos", tails_x, y, 8, 10, 8, interleaved(["ts", "rc", "rc", "ts"], "VDD"), "psl", rails, tracks)
+    crossings.append(("ts", column_x(x, 10, 1), "core", "tails"))
+    crossings.append(("rc", anchors["rc"], "tails", "passive"))
+    x = mos("pmos", x, y, 8, 10, 8, interleaved(["ts", "rc", "rc", "ts"], "VDD"), "psl", rails, tracks)
+    for drain in ["tf", "rf"]:
+        crossings.append((drain, column_x(x, 12.5, 0), "core", "tails"))
+        x = mos("pmos", x, y, 1, 12.5, 1, [drain, "VDD"], "pb", rails, tracks)
+    return x
 
 
 def resistors(x0, y):

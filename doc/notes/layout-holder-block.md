@@ -1,6 +1,6 @@
 # Drawn baseline holder
 
-hc_holder is drawn by `layout/hc_holder.py` from the PDK's PCells (SG13_dev nmos, pmos, rppd, cmim, ptap1 and ntap1), with hand-placed rows and straight wires. The helpers that it shares with `layout/hc_rc_out.py` (boxes, vias, tracks, the transistor with its gate strap and pins, the guard ring) are in `layout/kit_cells.py`. `make layout` writes `build/layout/hc_holder.gds` next to the drawn last integrator. The block is 152.4 um wide and 204.4 um high.
+hc_holder is drawn by `layout/hc_holder.py` from the PDK's PCells (SG13_dev nmos, pmos, rppd, cmim, ptap1 and ntap1), with hand-placed rows and straight wires. The helpers that it shares with `layout/hc_rc_out.py` (boxes, vias, tracks, the transistor with its gate strap and pins, the guard ring) are in `layout/kit_cells.py`. `make layout` writes `build/layout/hc_holder.gds` next to the drawn last integrator. The block is 152.4 um wide and 208.8 um high.
 
 ![hc_holder layout](../plots/layout_hc_holder.png)
 
@@ -8,14 +8,15 @@ The picture is generated from the GDS by `klayout -zz -r doc/plots/layout_png.py
 
 ## Floorplan
 
-Every row sits in its own guard ring and faces a metal 2 channel, with its gate straps, gate contacts and pins on that side and its rail-side sources running to the far side of the ring. From the bottom, the rows are the bias and injection mirrors (NMOS), the injection pair with its tail (PMOS), the window mirrors with the output gates (NMOS), the window pairs (PMOS), the slow-tail diode with the diodes fed from pb (PMOS), the core, the slow and fast tails (PMOS) and the passives. The core is an NMOS row facing up and the error pair's PMOS row facing down, so both share one channel. Nets that several channels carry run on metal 3 lines left of the rings. The error amplifier's own nets (e1, rc, ts, tf and rf) instead cross the row between two channels on metal 3 where that row has no pins, which keeps them short. VSS runs on metal 3 over the left sides of the NMOS rings and VDD over the right sides of the PMOS rings.
+Every row sits in its own guard ring and faces a metal 2 channel, with its gate straps, gate contacts and pins on that side and its rail-side sources running to the far side of the ring. From the bottom, the rows are the bias and injection mirrors (NMOS), the injection pair with its tail (PMOS), the window mirrors with the output gates (NMOS), the window pairs (PMOS), the slow-tail diode with the diodes fed from pb (PMOS), the core, the slow and fast tails (PMOS) and the passives. The core is an NMOS row facing up and the error pair's PMOS row facing down, so both share one channel. Nets that several channels carry run on metal 3 lines left of the rings. The error amplifier's own nets (rc, ts, tf and rf) instead cross the row between two channels on metal 3 where that row has no pins, which keeps them short. VSS runs on metal 3 over the left sides of the NMOS rings and VDD over the right sides of the PMOS rings.
 
 | group | arrangement |
 |---|---|
-| error pair | four 2/16 um units, BAAB (A is xme1), a dummy at each end, both e1 drains in the middle |
-| mirror and replica diode | xme3 and xme4 as one two-finger device with a shared source, between the two halves of xmr1, a dummy at each end, its e1 column under the error pair's |
+| error pair | eight 4/4 um units, ABBABAAB (A is xme1), a dummy at each end, two units of either orientation on each side |
+| mirror and replica diode | xme3 and xme4 as one two-finger device with a shared source, between the two halves of xmr1, a dummy at each end, its e1 column under the sixth pair unit's |
 | output and replica cascodes | xme4c between the two halves of xmr2, a dummy at each end |
-| slow and replica tails | xmts and xmrs as one eight-finger device, drains ts rc rc ts |
+| CH clamps | xmchr, xmcv1 and xmcv2 side by side at the right end of the mirror row |
+| slow and replica tails | xmts and xmrs as one eight-finger device, drains ts rc rc ts, the fast tails to its right |
 | window pairs | five 8/2 um units (two 4 um fingers) for each edge, BABAB for the upper edge (A is xmqha) and ABABA for the lower one (A is xmqla), a dummy at each end |
 | window mirrors and trip replicas | xmqh3 and xmqh4 as one four-finger device ABBA between the two halves of xmqh5, a dummy at each end, and the lower edge alike |
 | injection pair | four 4/1 um units, ABBA (A is xmi1), a dummy at each end |
@@ -36,19 +37,21 @@ The schematic has the same resistor halves and capacitor units, so LVS compares 
 | EN, FAST, QUIET | Metal2 | channel under the window mirrors, left edge |
 | VBL, AOUT | Metal2 | channel under the window pairs, left edge |
 | SUM | Metal2 | channel under the passives, left edge |
+| PRST | Metal2 | core channel, left edge |
 
 ## Sign-off
 
-`signoff run signoff/hc_holder.toml` gives SIGNOFF PASS in 24 s with two cores. DRC finds no violation (density and antenna rules are not run on a block), LVS matches 82 devices and 11 ports, and the extraction (capacitance only) adds 1,664 fF of wiring, most of it from the capacitor plates. The row holder_window_room holds the smaller room between the settling-mode offset and either QUIET edge to 8 mV, from the bench `benches/holder_block_window.sp`, which holds CH at its settled level and sweeps AOUT.
+`signoff run -j 2 signoff/hc_holder.toml` gives SIGNOFF PASS in 34 s. DRC finds no violation (density and antenna rules are not run on a block), LVS matches 84 devices and 12 ports, and the extraction (capacitance only) adds 1,616 fF of wiring, most of it from the capacitor plates. The row holder_window_room holds the smaller room between the settling-mode offset and either QUIET edge to 8 mV, from the bench `benches/holder_block_window.sp`, which holds CH at its settled level and sweeps AOUT. The schematic figures come from a copy of the configuration without the `layout` key.
 
 | corner | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| room to the lower edge (mV), extracted | 15.2 | 12.0 | 18.1 | 18.1 | 12.7 |
-| room to the upper edge (mV), extracted | 15.5 | 11.8 | 20.8 | 18.9 | 12.9 |
+| room to the lower edge (mV), extracted | 29.2 | 22.9 | 35.3 | 34.5 | 24.8 |
+| room to the upper edge (mV), extracted | 29.5 | 22.6 | 38.8 | 34.4 | 25.4 |
+| smaller room (mV), schematic | 29.3 | 22.7 | 35.7 | 34.5 | 24.9 |
 
 ## In the channel
 
-The figures below come from `signoff sim` of the channel configuration with two cores, with hc_holder as the former schematic, as the unit schematic and as the extracted layout. For the last column a copy of the channel configuration gave hc_holder its `layout` and `parasitics = "c"`. The hand-back row runs 30 mismatch samples, and the worst sample counts.
+The figures below come from `signoff sim` of the channel configuration with two cores, with hc_holder as the former schematic, as the unit schematic and as the extracted layout. For the last column a copy of the channel configuration gave hc_holder its `layout` and `parasitics = "c"`. The hand-back row runs 30 mismatch samples, and the worst sample counts. These runs were made before the CH clamp at VCM and the wide error pair, and they have not been repeated with the redrawn block.
 
 | figure | corner | former schematic | unit schematic | extracted |
 |---|---|---|---|---|
