@@ -59,12 +59,12 @@ Each QUIET edge is a 2:1 PMOS pair of 8/2 um units in weak inversion. Its mirror
 
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| slow-mode unity-gain frequency | 19 kHz | 14 kHz | 23 kHz | holder_loop in the sign-off run, drawn holder |
-| settling-mode unity-gain frequency | 134 kHz | 117 kHz | 142 kHz | holder_loop in the sign-off run, drawn holder |
+| slow-mode unity-gain frequency | 28 kHz | 19 kHz | 36 kHz | holder_loop, schematic (slow_hot 17 kHz, fast_cold 47 kHz) |
+| settling-mode unity-gain frequency | 366 kHz | 303 kHz | 416 kHz | holder_loop, schematic (slow_hot 232 kHz, fast_cold 520 kHz) |
 | holder offset in the settling mode, sigma of 30 samples | 3.1 mV | 3.2 mV | 3.0 mV | make quiet-window |
 | least room from the settling level to a window edge, 30 samples | 21 mV | 14 mV | 29 mV | make quiet-window |
 
-The last integrator's pole is at 1.1 MHz at tt and the settling mode sits at about 0.12 of it. A large pulse saturates the error amplifier in the slow mode, so its undershoot is set by the slow tail current (about 5 mV for 5 fC), and a steady rate of pulses shifts the baseline by 2.3 to 7.9 mV after 100 pulses (pileup bench in the sign-off run).
+The last integrator's pole is at 1.1 MHz at tt and the settling mode sits at about 0.3 of it. The slow loop does not saturate on a 5 fC pulse: it acts as a high-pass on the pulse, so an isolated pulse is followed by an undershoot of the pulse's area times 2 pi times the slow unity-gain frequency, some 20 mV at tt, and a steady rate of pulses shifts the baseline between them by about the rate times the pulse's area. Attempts to stop the slow loop during a pulse are in the design notes (undershoot after a pulse); the undershoot stays on the pending list.
 
 ## Modes and wake-up
 
@@ -72,9 +72,9 @@ In power-down (EN = 0) every bias current is off, IBIAS is opened, CH is held at
 
 | time after the synchronised EN and BIASOK (go) | event |
 |---|---|
-| 0 | bias is up (BIASOK rises about 0.3 us after EN); the preamplifier is a follower through the switch across Cf, and its source gate filter is bypassed |
-| 16 cycles (0.8 us) | PRST falls; Mf and Mpz return to the replica bias |
-| from PRST | the settling mode integrates with a time constant of about 1.2 us |
+| 0 | bias is up (BIASOK rises about 0.3 us after EN); the preamplifier is a follower through the switch across Cf, and its source gate filter is bypassed; CH is parked at VCM |
+| 16 cycles (0.8 us) | PRST falls; Mf and Mpz return to the replica bias, the precharge puts OUT at its level, CH is released |
+| from PRST | the settling mode integrates with a time constant of 0.3 to 0.7 us |
 | 100 cycles (5 us), and QUIET held for 10 cycles | the freeze is armed: FAST then follows the raw QUIET, so the settling mode stops while a pulse is out of the window |
 | at least 140 cycles (7.0 us) and QUIET held for 40 cycles (2 us) | FAST falls; the holder hands back to the slow loop |
 | FAST fall + up to 10 cycles | take-back: if the synchronised QUIET falls, FAST rises again and the 2 us hold starts over |
@@ -83,7 +83,7 @@ In power-down (EN = 0) every bias current is off, IBIAS is opened, CH is held at
 
 status[1] is set when the synchronised EN has been high for 80 cycles (4 us) without BIASOK; PRST and FAST then stay 1 and READY 0. Both status bits clear when EN falls.
 
-The wake-up and start-up benches judge AOUT against the slow loop's equilibrium, the operating point of the same netlist with EN = 1, PRST = 0 and FAST = 0, computed in its own ngspice process. The handback bench does the same for one mismatch sample: it finds both equilibria, checks QUIET at the settling one, drops FAST with a 2 ns edge at 7.5 us after the enable edge (the earliest hand-back) and reads AOUT at 10 us.
+The wake-up and start-up benches judge AOUT against the slow loop's equilibrium, the operating point of the same netlist with EN = 1, PRST = 0 and FAST = 0, computed in its own ngspice process. The handback bench does the same for one mismatch sample: it finds both equilibria, checks QUIET at the settling one, drops FAST with a 2 ns edge at 7.2 us after the enable edge (where the quiet wake-up drops it) and reads AOUT at 10 us.
 
 A window hit is a HITL pulse during which HITH never rose. HITL and HITH each set a capture flop on their rising edge; the capture flops are held cleared while READY is low; the counter increments when the captured HITL has ended with no HITH captured.
 
@@ -123,10 +123,11 @@ CPU times are user and system time of `signoff sim signoff/hoardcount.toml BENCH
 
 - The charge gain into the CR stage is 2.35 and the integrator gains 1.66, 1.46 and 3.6, with time constants of 135 to 140 ns (plan: 1.5; 2.6, 1.73, 2.6; 167 ns).
 - Mf and Mpz are units of 0.15/30 um in moderate inversion, N = 20 (plan: ten copies of one Mf).
-- The holder's slow mode has a unity-gain frequency of 14 to 24 kHz (plan: 1 kHz), because its tail currents are kept well above the leakage of the mirror at 105 C.
+- The holder's slow mode has a unity-gain frequency of 17 to 47 kHz (plan: 1 kHz), because its tail currents are kept well above the leakage of the mirror at 105 C and its pair is wide for the settling mode's speed.
 - The injection pair is referred to VCM, with a fixed sink and a tail from the constant IBIAS copy; the error amplifier's currents come from the constant-gm reference.
 - The error amplifier's mirror has an output cascode biased by a replica stack, and the hand-back charge of its diode is balanced by a capacitor from FAST.
 - The QUIET window is n UT ln 2 on each side (plan: about 8 mV), wider than the holder's own offset and the output noise.
 - The earliest FAST fall is 140 cycles after go (plan: 4 us); the time-out is 400 cycles (plan: 8.5 us), with status outputs; a hand-back disturbed by a hit is taken back, and FAST follows QUIET once the freeze is armed.
 - The preamplifier output is pulled to VDD in power-down, and the bench detector's leakage keeps flowing below 0 V.
 - The preamplifier's input-branch source has a low-pass gate filter bypassed during PRST, and its folded-branch sink is degenerated.
+- At PRST's fall the preamplifier output is precharged through a capacitor to IN, with twenty times its charge taken from PZ, and CH is parked at VCM during PRST, so that the wake-up is settled before the earliest hand-back under mismatch.
