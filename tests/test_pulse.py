@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hoardcount import MeasurementError, baseline, measure_pulse, peak, peaking_time
+from hoardcount import MeasurementError, baseline, measure_pulse, peak, peaking_time, undershoot
 
 TAU = 500e-9 / 3
 INJECTION = 1.0e-6
@@ -72,3 +72,98 @@ def test_nan_in_trace_raises():
 
     with pytest.raises(MeasurementError, match="NaN"):
         measure_pulse(time, values, INJECTION)
+
+
+LEVEL = 0.3
+PEAK = 0.206
+DEPTH = 0.014
+# a slow negative lobe that starts once the pulse has died away, so its depth is exactly DEPTH
+LOBE_DELAY = 3e-6
+LOBE_RISE = 0.5e-6
+LOBE_FALL = 5e-6
+
+
+def lobe(time, depth, injection=INJECTION):
+    x = np.clip(time - injection - LOBE_DELAY, 0.0, None)
+    shape = np.exp(-x / LOBE_FALL) - np.exp(-x / LOBE_RISE)
+    turn = np.log(LOBE_FALL / LOBE_RISE) * LOBE_RISE * LOBE_FALL / (LOBE_FALL - LOBE_RISE)
+    scale = np.exp(-turn / LOBE_FALL) - np.exp(-turn / LOBE_RISE)
+    return -depth * shape / scale
+
+
+def lobe_bottom(injection=INJECTION):
+    turn = np.log(LOBE_FALL / LOBE_RISE) * LOBE_RISE * LOBE_FALL / (LOBE_FALL - LOBE_RISE)
+    return injection + LOBE_DELAY + turn
+
+
+def single_pulse(step=10e-9, end=22e-6):
+    time = np.arange(0, end, step) + 0.37 * step
+    return time, crrc3(time, PEAK, level=LEVEL) + lobe(time, DEPTH)
+
+
+def test_undershoot_after_one_pulse():
+    time, values = single_pulse()
+
+    dip = undershoot(time, values, LEVEL, [INJECTION], 21e-6)
+
+    assert dip.depth == pytest.approx(DEPTH, rel=1e-3)
+    assert dip.time == pytest.approx(lobe_bottom(), abs=20e-9)
+    assert dip.pulse == 0
+
+
+def test_undershoot_on_a_coarse_grid():
+    time, values = single_pulse(step=200e-9)
+
+    assert undershoot(time, values, LEVEL, [INJECTION], 21e-6).depth == pytest.approx(DEPTH, rel=0.01)
+
+
+def test_undershoot_is_zero_above_the_level():
+    time = np.arange(0, 22e-6, 10e-9)
+    values = crrc3(time, PEAK, level=LEVEL) - lobe(time, DEPTH)
+
+    assert undershoot(time, values, LEVEL, [INJECTION], 21e-6).depth == 0.0
+
+
+def test_undershoot_leaves_out_the_pulse_rise():
+    # a dip of 30 mV between the injection and the peak belongs to the pulse itself
+    time, values = single_pulse()
+    values = values - 0.030 * ((time > INJECTION + 20e-9) & (time < INJECTION + 60e-9))
+
+    assert undershoot(time, values, LEVEL, [INJECTION], 21e-6).depth == pytest.approx(DEPTH, rel=1e-3)
+
+
+def test_lowest_point_of_a_train():
+    period = 40e-6
+    injections = [INJECTION + period * k for k in range(5)]
+    depths = [0.010, 0.012, 0.021, 0.015, 0.008]
+    time = np.arange(0, injections[-1] + period + 1e-6, 10e-9) + 3.7e-9
+    values = np.full(time.size, LEVEL)
+    for injection, depth in zip(injections, depths):
+        values += crrc3(time, PEAK, injection=injection) + lobe(time, depth, injection)
+
+    dip = undershoot(time, values, LEVEL, injections, injections[-1] + period)
+
+    assert dip.depth == pytest.approx(0.021, rel=1e-3)
+    assert dip.pulse == 2
+    assert dip.time == pytest.approx(lobe_bottom(injections[2]), abs=20e-9)
+
+
+def test_undershoot_of_a_truncated_trace_raises():
+    time, values = single_pulse()
+    kept = time < 8e-6
+
+    with pytest.raises(MeasurementError, match="does not cover"):
+        undershoot(time[kept], values[kept], LEVEL, [INJECTION], 21e-6)
+
+
+@pytest.mark.parametrize("time, values", [([], []), (None, None)])
+def test_undershoot_of_a_missing_trace_raises(time, values):
+    with pytest.raises(MeasurementError):
+        undershoot(time, values, LEVEL, [INJECTION], 21e-6)
+
+
+def test_undershoot_without_a_pulse_raises():
+    time = np.arange(0, 22e-6, 10e-9)
+
+    with pytest.raises(MeasurementError, match="edge"):
+        undershoot(time, np.full(time.size, LEVEL), LEVEL, [INJECTION], 21e-6)

@@ -28,9 +28,10 @@ from .noise import (
     integrated_rms,
     volts_per_coulomb,
 )
-from .pulse import Pulse, baseline, measure_pulse, peak, peaking_time
+from .pulse import Dip, Pulse, baseline, measure_pulse, peak, peaking_time, undershoot
 from .raw import Plot, read_plot, read_raw, read_wrdata
 from .scurve import Scurve, fit_scurve, scurve
+from .settling import settling_time
 from .worst import TieWarning, Worst, pick_worst
 
 __all__ = [
@@ -38,6 +39,7 @@ __all__ = [
     "check_transistors",
     "emit",
     "run_directory",
+    "Dip",
     "HoardcountError",
     "Linearity",
     "MILLIVOLT_PER_FEMTOCOULOMB",
@@ -73,8 +75,10 @@ __all__ = [
     "read_raw",
     "read_wrdata",
     "scurve",
+    "settling_time",
     "slope",
     "trip_points",
+    "undershoot",
     "volts_per_coulomb",
     "window_pulses",
 ]

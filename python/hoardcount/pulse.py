@@ -1,14 +1,16 @@
-"""Baseline, peak and peaking time of a shaped pulse."""
+"""Baseline, peak, peaking time and undershoot of shaped pulses."""
 
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from ._checks import paired_arrays
+from ._checks import paired_arrays, real_array
 from .errors import MeasurementError
 
 POLARITIES = {"positive": 1.0, "negative": -1.0}
+# ngspice may end a run a rounding error short of its stop time
+END_SLACK_S = 1e-12
 
 
 @dataclass(frozen=True)
@@ -19,6 +21,15 @@ class Pulse:
     amplitude: float
     peak_time: float
     peaking_time: float
+
+
+@dataclass(frozen=True)
+class Dip:
+    """Lowest point of a trace under a level, after the pulse numbered ``pulse``."""
+
+    depth: float
+    time: float
+    pulse: int
 
 
 def baseline(time, values, before, start=None):
@@ -82,6 +93,43 @@ def measure_pulse(time, values, injection, polarity="positive", stop=None, basel
     level = baseline(time, values, injection, baseline_start)
     amplitude, peak_time = peak(time, values, polarity, level, injection, stop)
     return Pulse(level, amplitude, peak_time, peak_time - injection)
+
+
+def undershoot(time, values, level, injections, stop, search=3e-6):
+    """Largest distance of a positive pulse train below ``level`` outside its pulses.
+
+    Each pulse is left out up to its own peak, found within ``search`` of its
+    injection. Its window then runs to the next injection, and the last one to
+    ``stop``. Past the peak the pulse lies above the baseline that it rides on,
+    so it can only make the dip smaller. The depth is positive below ``level``
+    and zero when the trace never goes under it.
+    """
+    time, values = _trace(time, values)
+    injections = real_array(injections, "injections")
+    if np.any(np.diff(injections) <= 0):
+        raise MeasurementError("injections must increase")
+    if time[0] > injections[0] or time[-1] < stop - END_SLACK_S:
+        raise MeasurementError(
+            f"the trace runs from {time[0]:g} to {time[-1]:g} s, so it does not cover "
+            f"{injections[0]:g} to {stop:g} s"
+        )
+    if stop <= injections[-1]:
+        raise MeasurementError(f"the last injection at {injections[-1]:g} s is not before the end at {stop:g} s")
+
+    ends = np.append(injections[1:], stop)
+    lowest = None
+    for number, (injection, end) in enumerate(zip(injections, ends)):
+        _, peak_time = peak(time, values, "positive", start=injection, stop=min(injection + search, end))
+        closing = time <= end if end == stop else time < end
+        index = np.flatnonzero((time >= peak_time) & closing)
+        if index.size == 0:
+            raise MeasurementError(f"no sample lies between the peak at {peak_time:g} s and {end:g} s")
+        low = index[np.argmin(values[index])]
+        if lowest is None or values[low] < values[lowest[0]]:
+            lowest = (low, number)
+
+    low, number = lowest
+    return Dip(max(0.0, float(level - values[low])), float(time[low]), number)
 
 
 def _sign(polarity):

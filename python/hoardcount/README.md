@@ -36,6 +36,15 @@ A binary plot must hold exactly the number of points that its header gives, and 
 
 `polarity` is `"positive"` or `"negative"`, and the amplitude is positive for a pulse that goes that way. The extremum is found on a cubic spline through the seven samples around the largest one, which gives the peaking time of a CR-RC3 pulse to better than 1 ns on a 10 ns grid. An extremum on the edge of the search window raises, because the peak is then not resolved.
 
+| function | returns |
+| --- | --- |
+| `undershoot(time, values, level, injections, stop, search=3e-6)` | `Dip(depth, time, pulse)`, the lowest point of a positive pulse train under `level` outside its pulses |
+| `settling_time(time, values, final, tolerance, start)` | time from `start` until the trace stays within `tolerance` of `final` to the end of the record |
+
+`undershoot` leaves each pulse out up to its own peak, found within `search` of its injection, and looks from there to the next injection (the last pulse to `stop`). Past its peak a pulse lies above the baseline that it rides on, so it can only make the dip smaller, and a dip in the rise of the pulse is never counted. `depth` is positive below `level` and zero when the trace never goes under it, `time` is the time of the lowest sample, and `pulse` is the number of the pulse (from 0) whose window holds it. A trace that does not cover the first injection to `stop` raises.
+
+`settling_time` interpolates the entry into the band between the last sample outside it and the next one. It raises when the trace is still outside the band at its last sample, so a trace that never settles gives no figure.
+
 ## Gain, linearity and noise
 
 | function | returns |
