@@ -80,15 +80,18 @@ vclock_control clock_control 0 0.5
 
 def deck(title, header, netlist, thresholds, body, control, reltol=1e-4):
     """A channel deck. A bench that judges counts or a shift of many mV may pass reltol=1e-3, which runs
-    a third faster and moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt."""
+    a third faster and moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt.
+
+    The header comes after the bench's own defaults, because the last .param wins and a corner or a
+    sweep sets its parameters (detector_leak, for one) in the header."""
     low, high = thresholds
     return f"""{title}
-.include {header}
 .include {netlist}
 {channel_subckt()}
 {bench_text("frontend.sp")}
 .param vthl={low} vthh={high}
 {bench_text("channel.sp")}
+.include {header}
 .options method=gear reltol={reltol:g}
 {body}
 .control

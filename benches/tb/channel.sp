@@ -3,7 +3,9 @@
 
 vbench vbench 0 {vdd}
 vdd vdd 0 {vdd}
-xdetector in tb_detector
+* detector leakage, a parameter that a row or a sweep can set
+.param detector_leak=4n
+xdetector in tb_detector leak={detector_leak}
 xibias vdd vbench ibias tb_ibias
 xvbl vbl tb_reference level=0.3
 xvthl vthl tb_reference level={vthl}
