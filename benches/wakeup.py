@@ -18,6 +18,8 @@ def equilibrium_deck(header, netlist, fast):
     level = "{vdd}" if fast else "0"
     body = CODE_FOUR + f"ven en 0 {{vdd}}\nvprst prst 0 0\nvfast fast 0 {level}\nvq qsrc 0 0\n"
     control = "op\nlet level = v(aout)\necho \"aout_equilibrium = $&level\""
+    # the detector leakage flows through Mf from the preamplifier output to IN
+    control += "\nlet feedback = v(xch.csaout) - v(in)\necho \"mf_vsd = $&feedback\""
     mode = "settling" if fast else "slow"
     return cr.deck(f"wakeup {mode} equilibrium", header, netlist, (0.4, 0.55), body, control)
 
@@ -74,6 +76,7 @@ def equilibria(logs):
     hc.emit("aout_equilibrium_v", final)
     hc.emit("aout_settling_v", settling)
     hc.emit("mode_shift_mv", (settling - final) * 1e3)
+    hc.emit("mf_vsd_mv", cr.echoed(logs["slow"], "mf_vsd") * 1e3)
     return final
 
 
