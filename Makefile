@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv plot-venv logic logic-bench model layout flow test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch power-blocks plots clean
+.PHONY: all venv plot-venv logic logic-bench model layout flow test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch power-blocks leakage plots clean
 
 all: venv logic model
 
@@ -80,36 +80,47 @@ count: venv logic layout model
 
 # comparator trip points over the threshold range, codes 0, 4 and 7
 trip: venv
-	$(SIGNOFF) sim $(SWEEPS) trip --corner tt
-	$(SIGNOFF) sim $(SWEEPS) trip --corner slow_cold
-	$(SIGNOFF) sim $(SWEEPS) trip --corner fast_hot
+	$(SIGNOFF) sim $(SWEEPS) trip --corner tt --schematic
+	$(SIGNOFF) sim $(SWEEPS) trip --corner slow_cold --schematic
+	$(SIGNOFF) sim $(SWEEPS) trip --corner fast_hot --schematic
 
 # level plan and device figures behind the sizing (doc/levels.md, doc/device.md)
 levels: venv
-	for corner in tt slow_cold fast_hot slow_hot fast_cold; do $(SIGNOFF) sim $(SWEEPS) levels --corner $$corner || exit 1; done
+	for corner in tt slow_cold fast_hot slow_hot fast_cold; do $(SIGNOFF) sim $(SWEEPS) levels --corner $$corner --schematic || exit 1; done
 
 device: venv
-	$(SIGNOFF) sim $(SWEEPS) device --corner tt
-	$(SIGNOFF) sim $(SWEEPS) device --corner slow_cold
-	$(SIGNOFF) sim $(SWEEPS) device --corner fast_hot
+	$(SIGNOFF) sim $(SWEEPS) device --corner tt --schematic
+	$(SIGNOFF) sim $(SWEEPS) device --corner slow_cold --schematic
+	$(SIGNOFF) sim $(SWEEPS) device --corner fast_hot --schematic
 
 # QUIET window edges and the holder's offset in both modes, 30 mismatch samples (doc/quiet_window.md)
 quiet-window: venv
-	$(SIGNOFF) sim $(SWEEPS) holder_window --corner tt --samples 30
-	$(SIGNOFF) sim $(SWEEPS) holder_window --corner slow_cold --samples 30
-	$(SIGNOFF) sim $(SWEEPS) holder_window --corner fast_hot --samples 30
+	$(SIGNOFF) sim $(SWEEPS) holder_window --corner tt --samples 30 --schematic
+	$(SIGNOFF) sim $(SWEEPS) holder_window --corner slow_cold --samples 30 --schematic
+	$(SIGNOFF) sim $(SWEEPS) holder_window --corner fast_hot --samples 30 --schematic
 
 # thresholds trimmed at 27 C, then read at -40 and 105 C, 30 mismatch samples (doc/trim_temperature.md)
 trim-temperature: venv
-	$(SIGNOFF) sim $(SWEEPS) trim_temperature --corner tt --samples 30
+	$(SIGNOFF) sim $(SWEEPS) trim_temperature --corner tt --samples 30 --schematic
 
 # peak gain over 30 fixed-seed mismatch samples at fast_cold (doc/gain_mismatch.md)
 gain-mismatch: venv layout
-	$(SIGNOFF) sim $(SWEEPS) gain_mismatch --corner fast_cold --samples 30
+	$(SIGNOFF) sim $(SWEEPS) gain_mismatch --corner fast_cold --samples 30 --schematic
 
 # supply power of each block in the active mode at the five corners (doc/power_blocks.md)
 power-blocks: venv
-	for corner in tt slow_cold fast_hot slow_hot fast_cold; do $(SIGNOFF) sim $(SWEEPS) power_blocks --corner $$corner || exit 1; done
+	for corner in tt slow_cold fast_hot slow_hot fast_cold; do $(SIGNOFF) sim $(SWEEPS) power_blocks --corner $$corner --schematic || exit 1; done
+
+# gain, undershoot after one pulse and quiet wake-up at four detector leakages, drawn blocks extracted (doc/leakage.md)
+# the table is written even when a run fails, and the target then fails with it
+LEAKAGE := build/leakage
+LEAKAGE_CORNERS := tt,slow_cold,fast_hot
+LEAKAGE_CURRENTS := 0,1e-9,4e-9,10e-9
+
+leakage: venv logic layout
+	status=0; $(SIGNOFF) sim $(SWEEPS) gain undershoot wakeup_quiet --corner $(LEAKAGE_CORNERS) \
+	  --at detector_leak=$(LEAKAGE_CURRENTS) --samples 0 -j 3 --out $(LEAKAGE) || status=1; \
+	python3 doc/leakage.py $(LEAKAGE) && exit $$status
 
 # short bench of each block at the crossings of the ranges that the five corners miss (doc/crossings.md)
 CROSSINGS := sweeps/hoardcount_crossings.toml
