@@ -112,14 +112,15 @@ power-blocks: venv
 	for corner in tt slow_cold fast_hot slow_hot fast_cold; do $(SIGNOFF) sim $(SWEEPS) power_blocks --corner $$corner --schematic || exit 1; done
 
 # gain, undershoot after one pulse and quiet wake-up at four detector leakages, drawn blocks extracted (doc/leakage.md)
+# wakeup_quiet runs its two equilibria at once, so it gets one worker to stay within three cores
 # the table is written even when a run fails, and the target then fails with it
 LEAKAGE := build/leakage
-LEAKAGE_CORNERS := tt,slow_cold,fast_hot
-LEAKAGE_CURRENTS := 0,1e-9,4e-9,10e-9
+LEAKAGE_POINTS := --corner tt,slow_cold,fast_hot --at detector_leak=0,1e-9,4e-9,10e-9 --samples 0
 
 leakage: venv logic layout
-	status=0; $(SIGNOFF) sim $(SWEEPS) gain undershoot wakeup_quiet --corner $(LEAKAGE_CORNERS) \
-	  --at detector_leak=$(LEAKAGE_CURRENTS) --samples 0 -j 3 --out $(LEAKAGE) || status=1; \
+	status=0; \
+	$(SIGNOFF) sim $(SWEEPS) gain undershoot $(LEAKAGE_POINTS) -j 3 --out $(LEAKAGE)/pulses || status=1; \
+	$(SIGNOFF) sim $(SWEEPS) wakeup_quiet $(LEAKAGE_POINTS) -j 1 --out $(LEAKAGE)/wakeup || status=1; \
 	python3 doc/leakage.py $(LEAKAGE) && exit $$status
 
 # short bench of each block at the crossings of the ranges that the five corners miss (doc/crossings.md)

@@ -63,9 +63,10 @@ def read_runs(runs):
     results = {}
     newest = 0.0
     for bench, (logs, deck) in BENCHES.items():
-        folder = runs / "spec" / bench
-        if not folder.is_dir():
-            raise RecordError(f"{folder} is missing, run make leakage")
+        folders = sorted(runs.glob(f"*/spec/{bench}"))
+        if len(folders) != 1:
+            raise RecordError(f"{runs} holds {len(folders)} run folders of {bench} where one is needed, run make leakage")
+        folder = folders[0]
         for point in sorted(folder.iterdir()):
             match = POINT.fullmatch(point.name)
             if match is None:
