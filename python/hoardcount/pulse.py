@@ -120,7 +120,7 @@ def undershoot(time, values, level, injections, stop, search=3e-6):
     lowest = None
     for number, (injection, end) in enumerate(zip(injections, ends)):
         _, peak_time = peak(time, values, "positive", start=injection, stop=min(injection + search, end))
-        closing = time <= end if end == stop else time < end
+        closing = time <= end if number == injections.size - 1 else time < end
         index = np.flatnonzero((time >= peak_time) & closing)
         if index.size == 0:
             raise MeasurementError(f"no sample lies between the peak at {peak_time:g} s and {end:g} s")
