@@ -47,6 +47,14 @@ All figures below come from the sign-off run `signoff run signoff/hoardcount.tom
 
 Other figures of the same run: the two holder modes settle 0.2 to 1.2 mV apart, the quiet wake-up is within 1.1 mV of the slow loop's equilibrium 10 us after the enable edge at every corner except slow_hot (-2.7 mV), and READY rises 9.8 to 11.9 us after the enable edge in the count runs, which have hits during settling. Two wake-up cases miss the wake-up row's 3 mV at 10 us and stand in the pending list: a 5 fC hit 0.2 us before the hand-back leaves 1.0 to 16.5 mV, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.7 to 6.5 mV. The drawn blocks sign off on their own: hc_holder (152.4 x 204.4 um) and hc_rc_out (65.7 x 109.1 um) pass DRC and LVS, and their own rows (`signoff run signoff/hc_holder.toml`, `signoff run signoff/hc_rc_out.toml`). The planted faults (a hand-back offset, an integrator's Miller capacitor cut to 0.1 pF, the preamplifier's feedback capacitor drawn 1 um short, a take-back window cut in hc_ctrl, and a swapped drain in the hc_rc_out layout) are each caught. The run ended in SIGNOFF PASS on all three configurations; the stretch row of count loss and two wake-up cases of the project's own stay unmet and are listed below.
 
+Three rows of the project's own were added after that run. They were measured with `signoff sim signoff/hoardcount.toml BENCH` at each corner on 2026-12-23, with the drawn blocks extracted as in the sign-off. The undershoot row is missed at every corner, because the slow loop integrates the pulses, and stands in the pending list.
+
+| row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold | bench |
+|---|---|---|---|---|---|---|---|
+| undershoot after an isolated 5 fC pulse (mV), own row | at most 2 | 14.2 | 9.3 | 16.9 | 9.0 | 21.4 | pileup |
+| lowest baseline between the pulses of the 100 kHz train (mV), own row | at most 25 | 17.8 | 13.6 | 20.0 | 15.6 | 23.4 | pileup |
+| return to within 3 mV after a leakage step from 4 to 8 nA (us), own row | at most 150 | 30.7 | 46.9 | 23.2 | 48.7 | 19.8 | leakage_step |
+
 The main curves are in `doc/plots/`, drawn by `make plots` from its own runs: the pulses, peak against charge, the quiet wake-up, the holder's loop gain, the output noise, the threshold scan and the count loss on the chain model, and the two layouts. Their README gives the bench and corner behind each picture.
 
 Rows and cases that are not met are listed in `signoff/pending` with their best figures and reasons. CI prints that list. Every part of the specification is built.
@@ -68,6 +76,7 @@ The machine provides ngspice 45, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD wit
 | `make levels`, `make device` | the level plan at the five corners and the device figures behind the sizing at three |
 | `make trip` | sweeps each comparator's trip point over the threshold range at three corners |
 | `make quiet-window`, `make trim-temperature`, `make gain-mismatch` | mismatch runs of the QUIET window, of the trim read at -40 and 105 C, and of the gain at fast_cold, recorded in `doc/` |
+| `make leakage` | gain, undershoot after one pulse and the quiet wake-up at 0, 1, 4 and 10 nA of detector leakage at tt, slow_cold and fast_hot (`doc/leakage.md`) |
 | `make model` | compiles the chain model `model/hc_chain.va` with OpenVAF |
 | `make logic-bench` | the self-checking Icarus testbench and reset test of hc_ctrl |
 | `make flow` | takes hc_ctrl through the kit's stock OpenROAD flow at the slow and fast corners into `build/flow/` |
@@ -83,7 +92,7 @@ Two clean-clone runs of `.ci/run` on 2026-12-22 took 23 and 20 minutes of wall t
 - `doc/architecture.md`: the design as built and its changes from the reviewed plan.
 - `doc/design_review.rst`: the review cases of the plan and of the first cut, and the run that covers each.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
-- `doc/noise.md`, `doc/quiet_window.md`, `doc/trim_temperature.md`, `doc/gain_mismatch.md`, `doc/crossings.md`, `doc/trip_sweep.md`, `doc/levels.md`, `doc/device.md`: the noise method and the recorded sweeps.
+- `doc/noise.md`, `doc/quiet_window.md`, `doc/trim_temperature.md`, `doc/gain_mismatch.md`, `doc/crossings.md`, `doc/trip_sweep.md`, `doc/levels.md`, `doc/device.md`, `doc/leakage.md`: the noise method and the recorded sweeps.
 - `doc/datasheet.md`: the channel's pins, modes, figures at every corner, area and main curves.
 - `doc/model.md`: the chain model's equations, parameters, benches and limits.
 - `doc/flow.md`: hc_ctrl's constraints and its run through the OpenROAD flow.

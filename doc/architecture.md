@@ -62,7 +62,7 @@ Each QUIET edge is a 2:1 PMOS pair of 8/2 um units in weak inversion. Its mirror
 | holder offset in the settling mode, sigma of 30 samples | 3.1 mV | 3.2 mV | 3.0 mV | make quiet-window |
 | least room from the settling level to a window edge, 30 samples | 21 mV | 14 mV | 29 mV | make quiet-window |
 
-The last integrator's pole is at 1.1 MHz at tt and the settling mode sits at about 0.12 of it. A large pulse saturates the error amplifier in the slow mode, so its undershoot is set by the slow tail current (about 5 mV for 5 fC), and a steady rate of pulses shifts the baseline by 2.3 to 7.9 mV after 100 pulses (pileup bench in the sign-off run).
+The last integrator's pole is at 1.1 MHz at tt and the settling mode sits at about 0.12 of it. The slow loop integrates every pulse as well as the baseline, so it acts as a high-pass on the pulse. An isolated 5 fC pulse is followed 1.4 to 2.4 us after its injection by an undershoot of 9.0 to 21.4 mV (14.2 mV at tt after a 206 mV peak, 4.9 to 9.1 % of the peak). In a 100 kHz train of such pulses the baseline between pulses dips 13.6 to 23.4 mV below its quiet level, and after 100 pulses it is shifted by 2.3 to 7.9 mV (pileup bench, `signoff sim` at each corner on 2026-12-23; the shift is also the sign-off run's figure). A step of the detector leakage from 4 to 8 nA lifts AOUT by 98 to 115 mV, and the slow loop brings it back within 3 mV of its new equilibrium in 30.7 us at tt and 19.8 to 48.7 us over the five corners, the longest at slow_hot (leakage_step bench, same day).
 
 ## Modes and wake-up
 
@@ -99,7 +99,7 @@ The figures of the sign-off run are in the README.
 
 ## Benches and CPU
 
-CPU times are user and system time of `signoff sim signoff/hoardcount.toml BENCH --corner tt` on 2026-12-22, on a machine that ran other work, so they spread by several percent (CPU time of the channel runs, design notes).
+CPU times are user and system time of `signoff sim signoff/hoardcount.toml BENCH --corner tt` on 2026-12-22 (leakage_step on 2026-12-23), on a machine that ran other work, so they spread by several percent (CPU time of the channel runs, design notes).
 
 | bench | what it runs | CPU at tt |
 |---|---|---|
@@ -108,7 +108,8 @@ CPU times are user and system time of `signoff sim signoff/hoardcount.toml BENCH
 | wakeup | both equilibria from operating points; wake-up with hc_ctrl from power-down; runs with hits at 1.5, 5.0 and 5.9 us, with one 50 fC hit at 5.0 us, with hits at 3.9 and 7.6 us, with a hit 0.2 us before the quiet run's FAST fall, and with a 0.4 fC hit 1 us before it | 6.5 min |
 | handback | both equilibria, QUIET at the settling one, the hand-back from it | 0.2 min a sample |
 | holder_loop | loop broken across the injection resistor, both modes | 0.3 min |
-| pileup | 100 pulses of 5 fC at 100 kHz, FAST low | 4.2 min |
+| pileup | 100 pulses of 5 fC at 100 kHz, FAST low; baseline shift, undershoot after the first pulse, lowest baseline between pulses | 4.2 min |
+| leakage_step | operating point with 8 nA of detector leakage; the leakage stepped from 4 to 8 nA in the slow mode, 600 us after the step | 0.3 min |
 | power | active then power-down, one transient | 0.4 min |
 | count | calibration; wake-up with hc_ctrl and hits before READY, below, inside and above the window, grazing each threshold; a second run with VTHH = VBL + 420 mV | 4.0 min |
 | stability | preamplifier and the four shaper loops, each broken in place | 0.4 min |
