@@ -82,6 +82,9 @@ def deck(title, header, netlist, thresholds, body, control, reltol=1e-4):
     """A channel deck. A bench that judges counts or a shift of many mV may pass reltol=1e-3, which runs
     a third faster and moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt.
 
+    The header comes after the bench's own defaults, because the last .param wins and a corner or a
+    sweep sets its parameters (detector_leak, for one) in the header.
+
     Every node gets 1 TOhm to ground (rshunt), under 1 pA at any node of the channel against the
     detector's 4 nA. Without it the pileup train stopped with 'timestep too small' at IN or the
     detector diode about 1 us after its first hit at tt and fast_cold, once the preamplifier had its
@@ -89,12 +92,12 @@ def deck(title, header, netlist, thresholds, body, control, reltol=1e-4):
     """
     low, high = thresholds
     return f"""{title}
-.include {header}
 .include {netlist}
 {channel_subckt()}
 {bench_text("frontend.sp")}
 .param vthl={low} vthh={high}
 {bench_text("channel.sp")}
+.include {header}
 .options method=gear reltol={reltol:g} rshunt=1e12
 {body}
 .control

@@ -64,7 +64,7 @@ Each QUIET edge is a 2:1 PMOS pair of 8/2 um units in weak inversion. Its mirror
 | holder offset in the settling mode, sigma of 30 samples | 3.1 mV | 3.2 mV | 3.0 mV | make quiet-window |
 | least room from the settling level to a window edge, 30 samples | 21 mV | 14 mV | 29 mV | make quiet-window |
 
-The last integrator's pole is at 1.1 MHz at tt and the settling mode sits at about 0.3 of it. The slow loop does not saturate on a 5 fC pulse: it acts as a high-pass on the pulse, so an isolated pulse is followed by an undershoot of the pulse's area times 2 pi times the slow unity-gain frequency, some 20 mV at tt, and a steady rate of pulses shifts the baseline between them by about the rate times the pulse's area. Attempts to stop the slow loop during a pulse are in the design notes (undershoot after a pulse); the undershoot stays on the pending list.
+The last integrator's pole is at 1.1 MHz at tt and the settling mode sits at about 0.3 of it. The slow loop integrates every pulse as well as the baseline, so it acts as a high-pass on the pulse: an isolated pulse is followed 1.4 to 2.4 us after its injection by an undershoot of about the pulse's area times 2 pi times the slow unity-gain frequency, and in a 100 kHz train the baseline between pulses dips by about the rate times the pulse's area. The figures of the sign-off run are in the README. A step of the detector leakage from 4 to 8 nA lifts AOUT by about 100 mV, and the slow loop brings it back within 3 mV of its new equilibrium (leakage_step bench). Attempts to stop the slow loop during a pulse are in the design notes (undershoot after a pulse), and the undershoot stays on the pending list.
 
 ## Modes and wake-up
 
@@ -101,7 +101,7 @@ The figures of the sign-off run are in the README.
 
 ## Benches and CPU
 
-CPU times are user and system time of `signoff sim signoff/hoardcount.toml BENCH --corner tt` on 2026-12-22, on a machine that ran other work, so they spread by several percent (CPU time of the channel runs, design notes).
+CPU times are user and system time of `signoff sim signoff/hoardcount.toml BENCH --corner tt` on 2026-12-22 (leakage_step on 2026-12-23), on a machine that ran other work, so they spread by several percent (CPU time of the channel runs, design notes).
 
 | bench | what it runs | CPU at tt |
 |---|---|---|
@@ -110,7 +110,8 @@ CPU times are user and system time of `signoff sim signoff/hoardcount.toml BENCH
 | wakeup | both equilibria from operating points; wake-up with hc_ctrl from power-down; runs with hits at 1.5, 5.0 and 5.9 us, with one 50 fC hit at 5.0 us, with hits at 3.9 and 7.6 us, with a hit 0.2 us before the quiet run's FAST fall, and with a 0.4 fC hit 1 us before it | 6.5 min |
 | handback | both equilibria, QUIET at the settling one, the hand-back from it | 0.2 min a sample |
 | holder_loop | loop broken across the injection resistor, both modes | 0.3 min |
-| pileup | 100 pulses of 5 fC at 100 kHz, FAST low | 4.2 min |
+| pileup | 100 pulses of 5 fC at 100 kHz, FAST low; baseline shift, undershoot after the first pulse, lowest baseline between pulses | 4.2 min |
+| leakage_step | operating point with 8 nA of detector leakage; the leakage stepped from 4 to 8 nA in the slow mode, 600 us after the step | 0.3 min |
 | power | active then power-down, one transient | 0.4 min |
 | count | calibration; wake-up with hc_ctrl and hits before READY, below, inside and above the window, grazing each threshold; a second run with VTHH = VBL + 420 mV | 4.0 min |
 | stability | preamplifier and the four shaper loops, each broken in place | 0.4 min |
