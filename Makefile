@@ -9,7 +9,7 @@ VENV := build/venv
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv plot-venv logic logic-bench model layout flow test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch power-blocks leakage plots clean
+.PHONY: all venv plot-venv logic logic-bench model layout flow test unit signoff count trip levels device quiet-window trim-temperature crossings gain-mismatch power-blocks leakage wakeup-mismatch plots clean
 
 all: venv logic model
 
@@ -122,6 +122,16 @@ leakage: venv logic layout
 	$(SIGNOFF) sim $(SWEEPS) gain undershoot $(LEAKAGE_POINTS) -j 3 --out $(LEAKAGE)/pulses || status=1; \
 	$(SIGNOFF) sim $(SWEEPS) wakeup_quiet $(LEAKAGE_POINTS) -j 1 --out $(LEAKAGE)/wakeup || status=1; \
 	python3 doc/leakage.py $(LEAKAGE) && exit $$status
+
+# quiet wake-up in 30 mismatch samples at the five corners, drawn blocks extracted (doc/wakeup_mismatch.md)
+# the table is written even when a sample fails, and the target then fails with it
+WAKEUP_MISMATCH := build/wakeup-mismatch
+
+wakeup-mismatch: venv logic layout model
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) wakeup_quiet --corner tt,slow_cold,fast_hot,slow_hot,fast_cold --samples 30 -j 4 \
+	  --out $(WAKEUP_MISMATCH) || status=1; \
+	python3 doc/wakeup_mismatch.py $(WAKEUP_MISMATCH) && exit $$status
 
 # short bench of each block at the crossings of the ranges that the five corners miss (doc/crossings.md)
 CROSSINGS := sweeps/hoardcount_crossings.toml

@@ -67,8 +67,9 @@ xmr1 rm rm VSS VSS sg13_lv_nmos w=1u l=8u ng=2           ; twice the mirror diod
 * 2 mV at ff 105 C. This capacitor slows the replica to the diode's pace.
 xcrc rc VSS cap_cmim w=8.165u l=8.165u                  ; 100 fF
 * The mirror diode's gate charge falls with the tail at the hand-back and the mirror takes it from
-* CH, about 11 fC. FAST's inverter puts the same charge back through a small capacitor.
-xccomp ch fastb cap_cmim w=2.45u l=2.45u                 ; 9 fF, cancels the hand-back step at tt
+* CH. FAST's inverter puts the charge back through a small capacitor. The diode's charge grows with
+* temperature and the capacitor's with the supply, so its size centres the step between the corners.
+xccomp ch fastb cap_cmim w=2.83u l=2.83u                 ; 12 fF, -1 mV at 105 C and +1 mV at -40 C left at AOUT
 
 * integration capacitor, held at VBL in power-down
 xch1 ch VSS cap_cmim w=25.77u l=25.77u                  ; 10 pF in ten 1 pF units of one array

@@ -22,7 +22,7 @@ INJ_L = 1.92
 CH_SIDE = 25.77
 CPC_SIDE = 26.0
 CRC_SIDE = 8.165
-COMP_SIDE = 2.45
+COMP_SIDE = 2.83
 CAP_GAP = 2.2
 
 # metal 2 tracks, bottom to top; the core channel has the mirror row below it and the error pair above
