@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,9 @@ import hoardcount as hc
 
 ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "logic" / "hc_ctrl_cosim.vvp"
+# ngspice lowercases the whole .model line, sim_args included, so d_cosim loads a copy of the .vvp placed in
+# the run folder under a lower-case name, and a clone path with capitals still works
+LOGIC_IMAGE = "hc_ctrl_cosim.vvp"
 BLOCKS = ["hc_bias", "hc_csa", "hc_cr", "hc_rc", "hc_rc_out", "hc_holder", "hc_comparator"]
 COUNT_BITS = 16
 # The clock reaches hc_ctrl alone, so it is a digital source. An analog clock behind a bridge gave the logic
@@ -51,8 +55,9 @@ def bench_text(name):
 
 
 def logic_lines(clock_start=0.0):
-    """hc_ctrl in d_cosim, from the .vvp that make logic builds, with a 20 MHz bench clock whose rising edges
-    reach the logic 1.1 ns after clock_start and every 50 ns from there."""
+    """hc_ctrl in d_cosim, from the .vvp that make logic builds and run_parallel copies into the run folder,
+    with a 20 MHz bench clock whose rising edges reach the logic 1.1 ns after clock_start and every 50 ns
+    from there."""
     if not VVP.exists():
         raise BenchError(f"{VVP} is missing, run make logic first")
     status = [f"status{k}" for k in range(len(STATUS_BITS) - 1, -1, -1)]
@@ -69,7 +74,7 @@ actrl_in [rst_n en biasok quiet hitl hith]
 actrl [d_clk d_rst_n d_en d_biasok d_quiet d_hitl d_hith] [{digital}] hc_ctrl_cosim
 actrl_out [{digital}] [{analog}] hc_ctrl_out
 .model hc_ctrl_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p
-.model hc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=1n
+.model hc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["{LOGIC_IMAGE}"] delay=1n
 .model hc_ctrl_out dac_bridge out_low=0 out_high={{vdd}} t_rise=2n t_fall=2n
 aclk clock_control d_clk hc_clock
 vclock_control clock_control 0 0.5
@@ -113,6 +118,8 @@ def run(folder, name, text):
 
 def run_parallel(folder, decks):
     """Run several decks at once, one single-threaded ngspice process each, and return their logs."""
+    if any(f'sim_args=["{LOGIC_IMAGE}"]' in text for _, text in decks):
+        shutil.copyfile(VVP, Path(folder) / LOGIC_IMAGE)
     started = []
     for name, text in decks:
         path = Path(folder) / f"{name}.sp"

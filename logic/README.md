@@ -129,6 +129,8 @@ tran ...
 
 signoff replaces `$ROOT` in the deck text with the project root, so the `cd` reaches it in a sign-off run. In a plain `ngspice -b` run from the project root, `$ROOT` is read as the ngspice variable set by `setcs` (plain `set` would store it in lower case). Note that any file the deck writes after the `cd` lands in the project root.
 
+ngspice lowercases the whole text of a `.model` line, and the path in `sim_args` with it. The path must therefore hold no capital letter, which a path relative to the project root, as above, never does in this tree. An absolute path fails in a clone whose own path has a capital (a `mktemp -d` folder, for example): Icarus reports "Unable to open input file" and d_cosim runs without ports ("mismatched XSPICE/co-simulator input counts: 7/0"). The channel benches copy the .vvp into each run folder and give d_cosim its bare file name, and `tests/test_logic_path.py` runs such a deck with the .vvp and the run folder under names with capitals.
+
 ## Verification
 
 `tests/test_ctrl_cosim.py` runs hc_ctrl in d_cosim with ideal stimulus, one ngspice process for each deck in `tests/cases/`. Every stimulus edge lies 20 ns clear of a clock edge. The test takes the clock edge that samples each input from the waveform and checks each output edge against it, counted in cycles, within one cycle.
