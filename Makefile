@@ -6,6 +6,11 @@ LOGIC_BUILD := build/logic
 LOGIC_SOURCES := logic/hc_ctrl_cosim.sv logic/hc_ctrl.sv
 VENV := build/venv
 
+# the kit and the flow scripts, from the environment or the machine's paths that CI also falls back to
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
+
 # the benches run python3 from PATH, so every target sees the venv first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 

@@ -57,7 +57,7 @@ The sign-off tool `signoff` is required. It is installed on the machines of this
 
 ## Set-up and use
 
-The machine provides ngspice 45, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. The Python measurements need numpy, scipy and pytest (and matplotlib for the plots), which make installs into a virtual environment of the clone (`build/venv`) before any target that uses them.
+The machine provides ngspice 45, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. make takes `PDK_ROOT` and `FLOW_HOME` from the environment and falls back to `/opt/pdk` and `/opt/orfs/flow`, as `.ci/run` does, so a run under `env -i` still finds the kit and the flow. The Python measurements need numpy, scipy and pytest (and matplotlib for the plots), which make installs into a virtual environment of the clone (`build/venv`) before any target that uses them.
 
 | command | what it does |
 |---|---|
