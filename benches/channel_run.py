@@ -21,7 +21,8 @@ COUNT_BITS = 16
 CLOCK_PERIOD_S = 50e-9
 CLOCK_EDGE_S = 1e-9
 # largest time step of a run with the logic in the loop, which bounds how far the logic can run ahead
-# of a step that ngspice rejects
+# of a step that ngspice rejects. With 10 and 20 ns the quiet wake-up's reversal at the PRST fall reached
+# 3.9 and 6.5 ns, so the cap stays at the 5 ns that the reversal check allows.
 LOGIC_MAX_STEP = "5n"
 # hc_ctrl status bits, msb first as the wrapper's output vector carries them
 STATUS_BITS = ("no_bias", "timed_out")
@@ -83,10 +84,12 @@ vclock_control clock_control 0 0.5
 """
 
 
-def deck(title, header, netlist, thresholds, body, control, reltol=1e-4):
+def deck(title, header, netlist, thresholds, body, control, reltol=1e-4, klu=False):
     """A channel deck. A bench that judges counts or a shift of many mV may pass reltol=1e-3, which runs
-    a third faster and moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt."""
+    a third faster and moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt. klu selects
+    the KLU solver, which must not be used for .noise."""
     low, high = thresholds
+    solver = "klu " if klu else ""
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -94,7 +97,7 @@ def deck(title, header, netlist, thresholds, body, control, reltol=1e-4):
 {bench_text("frontend.sp")}
 .param vthl={low} vthh={high}
 {bench_text("channel.sp")}
-.options method=gear reltol={reltol:g}
+.options {solver}method=gear reltol={reltol:g}
 {body}
 .control
 set num_threads=1

@@ -4,13 +4,16 @@ import numpy as np
 
 EN_S = 1e-6
 TOLERANCE_V = 3e-3
-SPAN = "26u"
+# the quiet wake-up is judged to 20 us after the enable edge, and its run stops 1.5 us later
+JUDGED_S = 20e-6
+QUIET_STOP_S = EN_S + 21.5e-6
+HITS_STOP_S = 26e-6
 HIT_BEFORE_FALL_S = 0.2e-6
 # a hit in the middle of the 2 us QUIET hold whose peak (15 to 19 mV) stays inside the window at every corner
 SUBWINDOW_BEFORE_FALL_S = 1.0e-6
 SUBWINDOW_FC = 0.4
 CODE_FOUR = "vtl0 tl0 0 0\nvtl1 tl1 0 0\nvtl2 tl2 0 {vdd}\nvth0 th0 0 0\nvth1 th1 0 0\nvth2 th2 0 {vdd}\n"
-SAVED = "v(aout) v(fast) v(prst) v(ready) v(quiet) v(status0) v(status1) v(vdd) v(temperature)"
+SAVED = "v(aout) v(fast) v(status0) v(status1) v(vdd) v(temperature)"
 
 
 def equilibrium_deck(header, netlist, fast):
@@ -28,8 +31,10 @@ def wake_deck(header, netlist, name, hits):
     body += f"ven en 0 pwl(0 0 {EN_S:g} 0 {EN_S + 2e-9:g} {{vdd}})\n"
     body += cr.logic_lines()
     body += cr.pwl_steps([(EN_S + time, charge) for time, charge in hits]) if hits else "vq qsrc 0 0\n"
-    control = cr.transient(name, SAVED, "5n", SPAN, cr.LOGIC_MAX_STEP)
-    return cr.deck(f"wakeup {name}", header, netlist, (0.4, 0.55), body, control)
+    # the runs with hits stay on Sparse, because KLU moved the error before FAST's fall on a hit's tail by 0.15 mV
+    stop = HITS_STOP_S if hits else QUIET_STOP_S
+    control = cr.transient(name, SAVED, "5n", f"{stop:g}", cr.LOGIC_MAX_STEP)
+    return cr.deck(f"wakeup {name}", header, netlist, (0.4, 0.55), body, control, klu=not hits)
 
 
 def wake(folder, name, final):
@@ -61,6 +66,7 @@ def wake(folder, name, final):
         "handback_step_mv": (after - before) * 1e3,
         "error_10us_mv": at_ten * 1e3,
         "error_end_mv": error[-1] * 1e3,
+        "end_us": (time[-1] - EN_S) * 1e6,
         "status": cr.status_flags(table),
         "temperature": float(table["v(temperature)"][0]),
         "supply": float(table["v(vdd)"][0]),
@@ -81,6 +87,9 @@ def judge_quiet(folder, final):
     """The quiet wake-up must settle and hand back once, with no status set."""
     quiet = wake(folder, "quiet", final)
     hc.check_corner(folder, quiet["temperature"], quiet["supply"])
+    if quiet["end_us"] < JUDGED_S * 1e6:
+        raise cr.BenchError(f"the quiet run ends {quiet['end_us']:.2f} us after the enable edge, "
+                            f"short of the {JUDGED_S * 1e6:g} us judged")
     if quiet["wake_us"] is None:
         raise cr.BenchError(f"AOUT is still {quiet['error_end_mv']:.2f} mV from its equilibrium at the end of the run")
     if any(quiet["status"].values()) or quiet["falls"] != 1:

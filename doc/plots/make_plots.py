@@ -124,7 +124,7 @@ def wakeup(runs):
     axis.axhline(0, color="black", linewidth=0.6)
     axis.plot([], [], color="grey", linestyle=":", label="settling mode's equilibrium")
     axis.set_ylim(-8, 8)
-    axis.set_xlim(0, 25)
+    axis.set_xlim(0, (wakeup_bench.QUIET_STOP_S - wakeup_bench.EN_S) * 1e6)
     axis.set_title("quiet wake-up, wakeup_quiet bench (extracted holder and hc_rc_out)", fontsize="medium")
     finish(figure, axis, "time from the enable edge (us)", "AOUT minus the slow equilibrium (mV)", "wakeup.png",
            runs / "wakeup_quiet", fontsize="x-small", loc="lower right")
