@@ -22,7 +22,7 @@ CLOCK_PERIOD_S = 50e-9
 CLOCK_EDGE_S = 1e-9
 # largest time step of a run with the logic in the loop, which bounds how far the logic can run ahead
 # of a step that ngspice rejects. With 10 and 20 ns the quiet wake-up's reversal at the PRST fall reached
-# 3.9 and 6.5 ns, so the cap stays at the 5 ns that the reversal check allows.
+# 3.9 and 6.3 ns, so the cap stays at the 5 ns that the reversal check allows.
 LOGIC_MAX_STEP = "5n"
 # hc_ctrl status bits, msb first as the wrapper's output vector carries them
 STATUS_BITS = ("no_bias", "timed_out")

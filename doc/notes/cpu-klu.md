@@ -25,6 +25,8 @@ With KLU in the header, the short benches at tt moved by at most 0.001 mV (handb
 
 KLU is not used. Its saving is smaller than the spread of repeated bench runs, it cannot go into the header, and it stalled one deck.
 
+The quiet wake-up deck later took KLU on its own, where it moved the judged figures by at most 5 ns and 0.001 mV (see the note on the CPU time of the quiet wake-up runs). The runs with hits still use Sparse.
+
 ## Saved vectors
 
 The channel decks had no save line, so ngspice kept every node of the channel, 0.5 GB in the 100 us start-up ramp. Each transient of the channel benches now saves only the vectors that it writes. The written waveforms are byte for byte the same at tt and slow_hot, the largest ngspice process shrinks from 501 MB to 65 MB, and paired runs of one deck take 2 % less CPU time (ramp100us at tt 158.5 to 154.7 s, quiet wake-up at tt 53.8 to 53.1 s). At bench level the saving is lost in the spread.
@@ -34,7 +36,7 @@ The channel decks had no save line, so ngspice kept every node of the channel, 0
 No other cost that judges nothing was found.
 
 - Every run is read to its end. The wake-up and start-up times are taken from the last sample outside 3 mV, the count is read at the last point, and the pileup baseline is the last 0.5 us.
-- The columns that the benches write and do not read (prst, quiet and ready in wakeup, and fast, prst, quiet, hitl and hith in count) cost nothing measurable and are kept for reading a failed run.
+- The columns that the count bench writes and does not read (fast, prst, quiet, hitl and hith) cost nothing measurable and are kept for reading a failed run. The wakeup decks later dropped theirs (prst, quiet and ready).
 - Each transient computes one operating point (about 0.6 s). The slow-mode equilibrium of wakeup and the equilibrium of startup are the same point in two benches, 3 s each.
 - The count bench calibrates once a run (11 s).
 
