@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,9 @@ import hoardcount as hc
 
 ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "logic" / "hc_ctrl_cosim.vvp"
+# ngspice lowercases the whole .model line, sim_args included, so d_cosim loads a copy of the .vvp placed in
+# the run folder under a lower-case name, and a clone path with capitals still works
+LOGIC_IMAGE = "hc_ctrl_cosim.vvp"
 BLOCKS = ["hc_bias", "hc_csa", "hc_cr", "hc_rc", "hc_rc_out", "hc_holder", "hc_comparator"]
 COUNT_BITS = 16
 # The clock reaches hc_ctrl alone, so it is a digital source. An analog clock behind a bridge gave the logic
@@ -17,7 +21,8 @@ COUNT_BITS = 16
 CLOCK_PERIOD_S = 50e-9
 CLOCK_EDGE_S = 1e-9
 # largest time step of a run with the logic in the loop, which bounds how far the logic can run ahead
-# of a step that ngspice rejects
+# of a step that ngspice rejects. With 10 and 20 ns the quiet wake-up's reversal at the PRST fall reached
+# 3.9 and 6.3 ns, so the cap stays at the 5 ns that the reversal check allows.
 LOGIC_MAX_STEP = "5n"
 # hc_ctrl status bits, msb first as the wrapper's output vector carries them
 STATUS_BITS = ("no_bias", "timed_out")
@@ -51,8 +56,9 @@ def bench_text(name):
 
 
 def logic_lines(clock_start=0.0):
-    """hc_ctrl in d_cosim, from the .vvp that make logic builds, with a 20 MHz bench clock whose rising edges
-    reach the logic 1.1 ns after clock_start and every 50 ns from there."""
+    """hc_ctrl in d_cosim, from the .vvp that make logic builds and run_parallel copies into the run folder,
+    with a 20 MHz bench clock whose rising edges reach the logic 1.1 ns after clock_start and every 50 ns
+    from there."""
     if not VVP.exists():
         raise BenchError(f"{VVP} is missing, run make logic first")
     status = [f"status{k}" for k in range(len(STATUS_BITS) - 1, -1, -1)]
@@ -69,7 +75,7 @@ actrl_in [rst_n en biasok quiet hitl hith]
 actrl [d_clk d_rst_n d_en d_biasok d_quiet d_hitl d_hith] [{digital}] hc_ctrl_cosim
 actrl_out [{digital}] [{analog}] hc_ctrl_out
 .model hc_ctrl_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p
-.model hc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=1n
+.model hc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["{LOGIC_IMAGE}"] delay=1n
 .model hc_ctrl_out dac_bridge out_low=0 out_high={{vdd}} t_rise=2n t_fall=2n
 aclk clock_control d_clk hc_clock
 vclock_control clock_control 0 0.5
@@ -78,9 +84,10 @@ vclock_control clock_control 0 0.5
 """
 
 
-def deck(title, header, netlist, thresholds, body, control, reltol=1e-4):
+def deck(title, header, netlist, thresholds, body, control, reltol=1e-4, klu=False):
     """A channel deck. A bench that judges counts or a shift of many mV may pass reltol=1e-3, which runs
-    a third faster and moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt.
+    a third faster and moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt. klu selects
+    the KLU solver, which must not be used for .noise.
 
     The header comes after the bench's own defaults, because the last .param wins and a corner or a
     sweep sets its parameters (detector_leak, for one) in the header.
@@ -91,6 +98,7 @@ def deck(title, header, netlist, thresholds, body, control, reltol=1e-4):
     precharge capacitor on IN.
     """
     low, high = thresholds
+    solver = "klu " if klu else ""
     return f"""{title}
 .include {netlist}
 {channel_subckt()}
@@ -98,7 +106,7 @@ def deck(title, header, netlist, thresholds, body, control, reltol=1e-4):
 .param vthl={low} vthh={high}
 {bench_text("channel.sp")}
 .include {header}
-.options method=gear reltol={reltol:g} rshunt=1e12
+.options {solver}method=gear reltol={reltol:g} rshunt=1e12
 {body}
 .control
 set num_threads=1
@@ -122,6 +130,8 @@ def run(folder, name, text):
 
 def run_parallel(folder, decks):
     """Run several decks at once, one single-threaded ngspice process each, and return their logs."""
+    if any(f'sim_args=["{LOGIC_IMAGE}"]' in text for _, text in decks):
+        shutil.copyfile(VVP, Path(folder) / LOGIC_IMAGE)
     started = []
     for name, text in decks:
         path = Path(folder) / f"{name}.sp"
