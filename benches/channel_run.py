@@ -84,10 +84,15 @@ vclock_control clock_control 0 0.5
 """
 
 
-def deck(title, header, netlist, thresholds, body, control, reltol=1e-4, klu=False):
+def deck(title, header, netlist, thresholds, body, control, reltol=1e-4, klu=False, method="gear"):
     """A channel deck. A bench that judges counts or a shift of many mV may pass reltol=1e-3, which runs
     a third faster and moved the baseline of a 20-pulse train by 0.02 mV against 1e-4 at tt. klu selects
     the KLU solver, which must not be used for .noise.
+
+    The long trains without the logic (pileup, leakage step) integrate by the trapezoidal rule. With
+    gear at reltol 1e-3 they stopped with 'timestep too small' at IN shortly after a hit at slow_cold
+    and fast_cold; the trapezoidal runs went through, at a third of the CPU time, and gave the same
+    baseline shift and an undershoot 0.26 mV apart at tt.
 
     The header comes after the bench's own defaults, because the last .param wins and a corner or a
     sweep sets its parameters (detector_leak, for one) in the header.
@@ -106,7 +111,7 @@ def deck(title, header, netlist, thresholds, body, control, reltol=1e-4, klu=Fal
 .param vthl={low} vthh={high}
 {bench_text("channel.sp")}
 .include {header}
-.options {solver}method=gear reltol={reltol:g} rshunt=1e12
+.options {solver}method={method} reltol={reltol:g} rshunt=1e12
 {body}
 .control
 set num_threads=1

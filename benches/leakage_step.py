@@ -27,7 +27,7 @@ def step_deck(header, netlist):
     added = f"pwl(0 0 {STEP_S:g} 0 {STEP_S + EDGE_S:g} {ADDED_A:g})"
     control = cr.transient("step", SAVED, "10n", f"{STOP_S:g}", MAX_STEP)
     return cr.deck("leakage step: detector leakage raised by 4 nA", header, netlist, (0.4, 0.55),
-                   slow_mode(added), control, reltol=1e-3)
+                   slow_mode(added), control, reltol=1e-3, method="trap")
 
 
 def main():

@@ -21,7 +21,8 @@ def main():
     body += cr.pwl_steps([(time, CHARGE_FC) for time in injections])
     control = cr.transient("pileup", "v(aout) v(temperature) v(vdd)", "10n", f"{stop:.6g}", "200n")
     title = f"pileup: {pulses} pulses of {CHARGE_FC:g} fC every {PERIOD_S * 1e6:g} us"
-    cr.run(folder, "pileup", cr.deck(title, header, netlist, (0.4, 0.55), body, control, reltol=1e-3))
+    cr.run(folder, "pileup", cr.deck(title, header, netlist, (0.4, 0.55), body, control, reltol=1e-3,
+                                     method="trap"))
     table = hc.read_wrdata(folder / "pileup.txt")
     time, aout = table.scale, table["v(aout)"]
     hc.check_corner(folder, float(table["v(temperature)"][0]), float(table["v(vdd)"][0]))

@@ -273,3 +273,107 @@ The design as changed above (doc/architecture.md) was reviewed once more against
      - minor
      - None needed: the simulated minimum is 2.23 (ss, -40 C, 1.08 V).
      - bias over 1.08 to 1.32 V and -40 to 105 C at every corner (sweeps configuration).
+
+Review of the signed-off channel
+--------------------------------
+
+The channel signed off at five corners with hc_holder and hc_rc_out extracted. It was then run the way chips come out, one mismatch draw at a time, and read as a design review. The cases below were found; each line gives the fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - run that covers it
+   * - R17
+     - The quiet wake-up from power-down missed 10 us in 13 of 30 mismatch samples at slow_hot and 12 of 30 at slow_cold. FAST fell at its earliest with AOUT still 2 to 6 mV from the settling level, and AOUT kept moving for 5 to 10 us after the fall, because the preamplifier output climbed to its level on the detector leakage and the Mf:Mpz mismatch turned the climb into a baseline drift.
+     - blocks the wake-up row under mismatch
+     - The preamplifier output is precharged at PRST's fall, with the matching charge taken from PZ. CH is parked at VCM during PRST. The error pair is 16/4 um, in weak inversion at the fast tail, which speeds the settling mode two to three times. The hand-back capacitor is 12 fF, which centres the step between the hot and cold corners (design notes, wake-up under mismatch).
+     - wakeup_mismatch, 30 samples at tt, slow_cold and slow_hot on the extracted core, in the sign-off run; make wakeup-mismatch at the five corners (doc/wakeup_mismatch.md); wakeup at five corners.
+   * - R18
+     - The slow loop follows pulses. An isolated 5 fC pulse is followed by an undershoot of 6 to 9 % of its peak, and the baseline between the pulses of a 100 kHz train dips by up to 23 mV.
+     - costs energy resolution at rate
+     - Open. Cutting the slow tail while AOUT is above the window brought the undershoot at tt from 14 to 3.6 mV, but the mirror's gate charge still reached CH, and every gear run of the train then stopped with 'timestep too small' about 1 us after a hit. The faster settling mode of R17 also made the slow loop faster. The attempts are in the design notes (undershoot after a pulse).
+     - pileup prints the undershoot after the isolated first pulse and the lowest baseline between pulses (rows undershoot and lowest_baseline); leakage_step restores a step of the detector leakage from 4 to 8 nA (row leakage_restore); all at five corners in the sign-off run.
+
+Lesser cases of the same review:
+
+- The handback bench read its error 2.5 us after its own FAST fall. It now drops FAST at 7.2 us after the enable edge, where the quiet wake-up drops it, and reads AOUT at 10 us (handback at five corners, row handback_nominal).
+- Gain, undershoot and wake-up at detector leakage of 0, 1, 4 and 10 nA at tt, slow_cold and fast_hot are recorded by make leakage (doc/leakage.md), which also prints Mf's source-drain voltage.
+- Power-down current is given at the five corners in the datasheet, from the power bench; the row stays at tt.
+- The datasheet says that the counter clears on rst_n alone, and doc/architecture.md states the slow loop's undershoot as the runs show it.
+- make takes PDK_ROOT and FLOW_HOME from the environment and falls back to the machine's paths, as .ci/run does.
+- d_cosim lowercases its .vvp path, so a clone under a path with capitals could not run the logic. The benches copy the .vvp into each run folder and name it there; tests/test_logic_path.py runs a co-simulation deck from a folder whose name holds capitals.
+
+Review of the redesigned wake-up
+--------------------------------
+
+The design as changed for R17 (doc/architecture.md) was reviewed once more against the specification alone, by reading and hand calculation. The cases below were reported; each line gives what the runs showed or what is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 30
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - run that covers it
+   * - C1
+     - With the settling mode at up to 0.5 of the last integrator's pole, the amplifier delay and the mirror pole leave about 57 deg, under the 60 deg row.
+     - could block the holder margin row
+     - None made. On the extracted core the settling mode sits at 230 to 520 kHz with 63.3 deg at fast_cold as the least margin.
+     - holder_loop at five corners on the extracted core, in the sign-off run; holder_loop at the six crossings (make crossings).
+   * - C2
+     - The pileup row passes or fails with the point where the baseline is read, which the plan did not state.
+     - could block the baseline shift row
+     - The locked row reads the baseline 9.5 to 10 us after the last pulse. The pileup bench also prints the lowest baseline between the pulses of the train, judged by a row of the project's own at the same 25 mV.
+     - pileup at five corners (rows baseline_shift and lowest_baseline).
+   * - C3
+     - The slow and settling modes differ by only 11 to 16 times in crossover for a 32 times change of tail, so the pair is not in weak inversion at the fast tail.
+     - costs margin
+     - None made. The crossovers are measured and the wake-up is judged on them.
+     - holder_loop at five corners.
+   * - C4
+     - At 10 fC the CR stage output falls to about 0.05 to 0.08 V where VCM is 0.30 V, and the second integrator's to about 0.12 V.
+     - could block the linearity row
+     - None made. The gain bench measures the deviation from a straight fit at every corner, at the crossings and at 0 to 10 nA of leakage.
+     - gain at five corners; make crossings; make leakage.
+   * - C5
+     - The stage amplifiers cost 22 % of the gain at slow_hot, and at slow transistors with fast rppd the gain could reach 32.5 to 34 mV/fC.
+     - costs margin
+     - None made in this change.
+     - gain at the six crossings (make crossings, doc/crossings.md).
+   * - C6
+     - An ideal current source for the detector leakage would leave its shot noise out of the ENC.
+     - costs margin
+     - None needed. The bench detector's leakage is a reverse-biased diode, whose 2qI shot noise .noise sees, and the noise bench lists its contribution.
+     - noise at five corners.
+   * - C7
+     - A hit between the end of the take-back window and READY is neither taken back nor counted, and leaves 9 to 25 mV at 10 us.
+     - costs counts after wake-up
+     - Open. It is the case handback_hit of the pending list.
+     - wakeup cases handback_hit and subwindow at five corners.
+   * - C8
+     - At PRST's fall the 500 fF leave PZ at once while Cpz returns the charge only as OUT climbs, so the shaper sees a pulse.
+     - minor
+     - None made. The pulse is over about 2 us after PRST's fall, within the settling mode.
+     - wakeup_quiet (AOUT from the enable edge).
+   * - C9
+     - The bench CPU times add to more than the 30 minute aim of CI.
+     - costs CI time
+     - The quiet wake-up deck stops 21.5 us after the enable edge, uses KLU and saves six vectors. The whole run's CPU time is in the README and the pending list.
+     - the whole sign-off run, timed.
+   * - C10
+     - The settling loop freezes the low-frequency part of AOUT's noise into CH at the hand-back, about 0.7 to 0.85 mV rms left at 10 us, which no noiseless transient shows.
+     - costs margin
+     - Open. Not run.
+     - none yet.
+   * - C11
+     - The budget table of the architecture gave no figure for linearity, wake-up, holder margin and baseline shift.
+     - minor
+     - The figures of the sign-off run are in the README, each with the bench that made it.
+     - the sign-off run.

@@ -64,7 +64,7 @@ FAST, PRST, QUIET and BIASOK connect hc_ctrl with the analog blocks inside the c
 | counting | 1 | READY at 1, counts a HITL pulse during which HITH never rose | holder in its slow loop | 0.730 mW at tt |
 | time-out | 1 | FAST falls 20 us after the synchronised enable even if QUIET never held, STATUS[0] set, counting as above | holder in its slow loop | as counting |
 
-If BIASOK does not rise within 4 us of the synchronised enable, STATUS[1] is set and the channel stays in reset (PRST and FAST at 1, READY 0). Both status bits clear when EN falls. rst_n clears the counter.
+If BIASOK does not rise within 4 us of the synchronised enable, STATUS[1] is set and the channel stays in reset (PRST and FAST at 1, READY 0). Both status bits clear when EN falls. The counter is cleared by rst_n alone, so it keeps its value through power-down and through every wake-up.
 
 ## Wake-up
 
