@@ -62,9 +62,15 @@ def sigma(values):
 
 
 def main():
-    if len(sys.argv) < 2:
-        raise RecordError("usage: wakeup_mismatch.py RUN_FOLDER [RUN_FOLDER ...]")
-    roots = [Path(argument) for argument in sys.argv[1:]]
+    arguments = sys.argv[1:]
+    runs = "`signoff sim signoff/hoardcount.toml wakeup_quiet --samples 30` at the five corners (make wakeup-mismatch)"
+    if arguments[:1] == ["--runs"]:
+        if len(arguments) < 2:
+            raise RecordError("--runs needs a description of the runs")
+        runs, arguments = arguments[1], arguments[2:]
+    if not arguments:
+        raise RecordError("usage: wakeup_mismatch.py [--runs DESCRIPTION] RUN_FOLDER [RUN_FOLDER ...]")
+    roots = [Path(argument) for argument in arguments]
     rows = []
     notes = []
     for corner in CORNERS:
@@ -78,7 +84,7 @@ def main():
     today = datetime.date.today().isoformat()
     text = f"""# Wake-up under mismatch
 
-This file is written by doc/wakeup_mismatch.py from `signoff sim signoff/hoardcount.toml wakeup_quiet --samples 30` runs (make wakeup-mismatch) made on {today}: 30 fixed-seed mismatch samples of the quiet wake-up from power-down with hc_ctrl (wakeup_quiet bench, drawn blocks extracted) at each of the five corners. The row wakeup_mismatch of the sign-off holds tt, slow_cold and slow_hot to 10 us. A sample passes when AOUT is within 3 mV of its own slow loop's equilibrium by 10 us after the enable edge and stays there to the end of the run.
+This file is written by doc/wakeup_mismatch.py from {runs}, made on {today}: 30 fixed-seed mismatch samples of the quiet wake-up from power-down with hc_ctrl (wakeup_quiet bench, drawn blocks extracted) at each of the five corners. The row wakeup_mismatch of the sign-off holds tt, slow_cold and slow_hot to 10 us. A sample passes when AOUT is within 3 mV of its own slow loop's equilibrium by 10 us after the enable edge and stays there to the end of the run.
 
 | corner | samples within 10 us | wake-up (us) | FAST fall (us) | error before the fall (mV) | hand-back step (mV) | error at 10 us (mV) | mode shift sigma (mV) |
 |---|---|---|---|---|---|---|---|

@@ -13,7 +13,8 @@ xvbl vbl tb_reference level=0.3
 vs4 s4 0 pwl(0 0 2u 0 2.005u -3m 30u -3m 30.005u -53m)
 b4 in4 0 v=v(vcm)+v(s4)
 xout vdd 0 in4 aout sum vcm iout en hc_rc_out
-xhld vdd 0 aout vbl vcm sum fast en ihld ihldc quiet hc_holder
+xhld vdd 0 aout vbl vcm sum fast en ihld ihldc quiet prst hc_holder
+vprst prst 0 0
 xcw_sum sum 0 cap_cmim w=2.6u l=2.6u
 xcw_aout aout 0 cap_cmim w=5.2u l=5.2u
 cquiet quiet 0 10f
