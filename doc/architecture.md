@@ -51,7 +51,7 @@ Each of the two comparison nodes of hc_bias compares a copy of one current with 
 
 Both modes are one integrator: the error amplifier's output current charges CH, and CH's voltage steers the injection pair. FAST switches the error amplifier's tail between 25 nA (slow mode) and 0.8 uA (settling mode) and, with it, the replica that biases the mirror's output cascode.
 
-The mirror is long and narrow (w/l 1/16), because a wide NMOS at ff 105 C leaks as much as the 12 nA per side of the slow mode. The pair is wide (w/l 4 PMOS), so it stays in weak inversion at the fast tail as well, and the settling mode runs at 0.2 to 0.5 of the last integrator's pole. The mirror's mismatch is then referred to the input differently in the two modes, which spreads the mode shift to about 1.1 mV sigma. The mirror is small, because its diode's gate charge leaves through CH when the tail falls: a 100 fF capacitor slows the cascode replica to the diode's pace, and a 9 fF capacitor from FAST's inverter to CH puts most of the diode's charge back.
+The mirror is long and narrow (w/l 1/16), because a wide NMOS at ff 105 C leaks as much as the 12 nA per side of the slow mode. The pair is wide (w/l 4 PMOS), so it stays in weak inversion at the fast tail as well, and the settling mode runs at 0.2 to 0.5 of the last integrator's pole. The mirror's mismatch is then referred to the input differently in the two modes, which spreads the mode shift to about 1.1 mV sigma. The mirror is small, because its diode's gate charge leaves through CH when the tail falls: a 100 fF capacitor slows the cascode replica to the diode's pace, and a 12 fF capacitor from FAST's inverter to CH puts the diode's charge back, within -1.9 mV at slow_hot and +0.1 mV at slow_cold at AOUT (wakeup bench).
 
 While PRST is high, CH is parked at VCM through two long switches in series (PRST and EN), since the injection pair is referred to VCM. At the slow corners this starts the settling mode some 20 mV from its settled level instead of 90 mV from VBL.
 
@@ -59,10 +59,10 @@ Each QUIET edge is a 2:1 PMOS pair of 8/2 um units in weak inversion. Its mirror
 
 | figure | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| slow-mode unity-gain frequency | 28 kHz | 19 kHz | 36 kHz | holder_loop, schematic (slow_hot 17 kHz, fast_cold 47 kHz) |
-| settling-mode unity-gain frequency | 366 kHz | 303 kHz | 416 kHz | holder_loop, schematic (slow_hot 232 kHz, fast_cold 520 kHz) |
-| holder offset in the settling mode, sigma of 30 samples | 3.1 mV | 3.2 mV | 3.0 mV | make quiet-window |
-| least room from the settling level to a window edge, 30 samples | 21 mV | 14 mV | 29 mV | make quiet-window |
+| slow-mode unity-gain frequency | 26 kHz | 18 kHz | 33 kHz | holder_loop, drawn holder (slow_hot 16 kHz, fast_cold 43 kHz) |
+| settling-mode unity-gain frequency | 364 kHz | 300 kHz | 413 kHz | holder_loop, drawn holder (slow_hot 230 kHz, fast_cold 520 kHz) |
+| holder offset in the settling mode, sigma of 30 samples | 3.1 mV | 3.2 mV | 3.0 mV | make quiet-window, before the pair was widened |
+| least room from the settling level to a window edge, 30 samples | 21 mV | 14 mV | 29 mV | make quiet-window, before the pair was widened |
 
 The last integrator's pole is at 1.1 MHz at tt and the settling mode sits at about 0.3 of it. The slow loop integrates every pulse as well as the baseline, so it acts as a high-pass on the pulse: an isolated pulse is followed 1.4 to 2.4 us after its injection by an undershoot of about the pulse's area times 2 pi times the slow unity-gain frequency, and in a 100 kHz train the baseline between pulses dips by about the rate times the pulse's area. The figures of the sign-off run are in the README. A step of the detector leakage from 4 to 8 nA lifts AOUT by about 100 mV, and the slow loop brings it back within 3 mV of its new equilibrium (leakage_step bench). Attempts to stop the slow loop during a pulse are in the design notes (undershoot after a pulse), and the undershoot stays on the pending list.
 

@@ -1,6 +1,6 @@
 # hoardcount datasheet
 
-hoardcount is one photon-counting channel for a pixel of a CZT detector, on IHP SG13G2 with sg13_lv transistors, cap_cmim and rppd. A charge amplifier with PMOS feedback and mirrored pole-zero cancellation, a CR-RC3 shaper peaking near 500 ns and a two-speed baseline holder give a pulse on a held baseline. Two comparators with hysteresis and 3-bit trims form an energy window, and the logic block hc_ctrl counts window hits in a 16-bit counter. The channel is powered only while it is needed: from the enable edge it wakes to a baseline within 3 mV of its final value in at most 9.5 us, and it draws 0.09 uA in power-down.
+hoardcount is one photon-counting channel for a pixel of a CZT detector, on IHP SG13G2 with sg13_lv transistors, cap_cmim and rppd. A charge amplifier with PMOS feedback and mirrored pole-zero cancellation, a CR-RC3 shaper peaking near 500 ns and a two-speed baseline holder give a pulse on a held baseline. Two comparators with hysteresis and 3-bit trims form an energy window, and the logic block hc_ctrl counts window hits in a 16-bit counter. The channel is powered only while it is needed: from the enable edge it wakes to a baseline within 3 mV of its final value in at most 7.3 us, and it draws 0.09 uA in power-down.
 
 ```
  IN ─┬─[hc_csa: Cf, Mf]──[Mpz, Cpz]──[hc_cr]──[hc_rc]──[hc_rc]──[hc_rc_out]──┬── AOUT
@@ -20,7 +20,7 @@ hoardcount is one photon-counting channel for a pixel of a CZT detector, on IHP 
 | hc_comparator | continuous-time comparator with hysteresis and a 3-bit current trim, one for each threshold |
 | hc_ctrl | wake-up sequence, holder mode, status and the 16-bit window counter, synthesisable SystemVerilog |
 
-Every figure below names its source. Transistor figures come from the sign-off run `signoff run signoff/hoardcount.toml` made by `.ci/run` on a clean clone on 2026-12-22, with hc_holder and hc_rc_out simulated from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. Model figures come from the Verilog-A model hc_chain with parameters taken from block runs at the same corner in the same run. Figures of design-time runs name their make target.
+Every figure below names its source. Transistor figures come from the sign-off run `signoff run signoff/hoardcount.toml` made by `.ci/run` on a clean clone on 2026-12-23, with hc_holder and hc_rc_out simulated from their extracted layouts (capacitance only) and the other blocks as schematics with estimated wire loads. Model figures come from the Verilog-A model hc_chain with parameters taken from block runs at the same corner in the same run. Figures of design-time runs name their make target.
 
 ## Operating conditions
 
@@ -71,13 +71,13 @@ If BIASOK does not rise within 4 us of the synchronised enable, STATUS[1] is set
 | time after the enable edge (tt) | event |
 |---|---|
 | about 0.3 us | bias is up, BIASOK |
-| about 1.0 us | PRST falls, the holder settles in its fast mode |
+| about 1.0 us | PRST falls, the preamplifier output is precharged to its level, CH leaves VCM, and the holder settles in its fast mode |
 | 7.15 us at the earliest | FAST falls and the holder hands back to its slow loop, once QUIET has held for 2 us |
 | 7.17 us | AOUT within 3 mV of its final value |
 | FAST fall + 1 us | READY, window hits counted from here |
 | 20 us after the synchronised enable | time-out: FAST falls even without QUIET, and STATUS[0] is set |
 
-The clock times every step, so these times hold at every corner. Only the settling of AOUT within its 3 mV band varies (7.17 to 9.49 us, wakeup bench). A hit during settling delays the hand-back by the 2 us hold and is not counted. A hit within about 0.5 us after the hand-back takes it back, and the hold starts over. Two cases stand unmet in the pending list: a 5 fC hit 0.2 us before the hand-back leaves AOUT 1.0 to 16.5 mV from its equilibrium at 10 us after the enable edge, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.7 to 6.5 mV.
+The clock times every step, so these times hold at every corner. Only the settling of AOUT within its 3 mV band varies (7.16 to 7.21 us, wakeup bench; 7.22 us at worst in 90 mismatch samples). A hit during settling delays the hand-back by the 2 us hold and is not counted. A hit within about 0.5 us after the hand-back takes it back, and the hold starts over. Two cases stand unmet in the pending list: a 5 fC hit 0.2 us before the hand-back leaves AOUT 0.1 to 10.3 mV from its equilibrium at 10 us after the enable edge, and a 0.4 fC hit 1 us before it, whose peak stays inside the QUIET window, leaves 2.4 to 8.8 mV.
 
 ## Electrical characteristics
 
@@ -85,27 +85,30 @@ Margin is the least distance to the limit over the corners judged. Phase margins
 
 | parameter | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold | margin | source |
 |---|---|---|---|---|---|---|---|---|
-| peak gain (mV/fC) | 32 to 48 | 41.1 | 37.5 | 44.5 | 35.9 | 46.7 | 1.3 | transistors |
-| nonlinearity, 0.5 to 10 fC (%) | at most 2 | 0.05 | 0.02 | 0.27 | 0.12 | 0.02 | 1.73 | transistors |
-| peaking time at 5 fC (ns) | stretch, design value 500 | 498 | 582 | 431 | 629 | 392 | | transistors |
-| ENC (e rms) | at most 300 | 217 | 215 | 224 | 251 | 190 | 49 | schematic estimate from .noise |
-| wake-up, enable edge to within 3 mV (us) | at most 10 | 7.17 | 8.36 | 7.17 | 9.49 | 7.17 | 0.51 | transistors, extracted holder and last integrator |
-| holder phase margin, slow mode (deg) | at least 60 | 87.6 | 87.9 | 87.5 | 88.1 | 86.9 | 26.9 | transistors, extracted holder and last integrator |
-| holder phase margin, settling mode (deg) | at least 60 | 79.8 | 79.6 | 80.5 | 82.1 | 78.0 | 18.0 | transistors, extracted holder and last integrator |
-| baseline shift, 100 pulses of 5 fC at 100 kHz (mV) | at most 25 | 4.7 | 5.3 | 4.0 | 7.9 | 2.3 | 17.1 | transistors |
-| start-up after a supply ramp (us) | at most 20 | 8.12 | 11.31 | 8.37 | 18.69 | 8.12 | 1.31 | transistors |
-| preamplifier phase margin (deg) | at least 60 | 109.0 | 109.4 | 107.4 | 111.7 | 106.5 | 46.5 | transistors |
-| worst shaper stage phase margin (deg) | at least 60 | 88.6 | 92.7 | 82.1 | 87.9 | 86.8 | 22.1 | transistors |
+| peak gain (mV/fC) | 32 to 48 | 41.2 | 37.6 | 44.6 | 36.0 | 46.7 | 1.3 | transistors |
+| nonlinearity, 0.5 to 10 fC (%) | at most 2 | 0.09 | 0.01 | 0.24 | 0.11 | 0.08 | 1.76 | transistors |
+| peaking time at 5 fC (ns) | stretch, design value 500 | 499 | 583 | 431 | 630 | 392 | | transistors |
+| ENC (e rms) | at most 300 | 219 | 217 | 228 | 254 | 192 | 46 | schematic estimate from .noise |
+| wake-up, enable edge to within 3 mV (us) | at most 10 | 7.17 | 7.16 | 7.17 | 7.21 | 7.17 | 2.79 | transistors, extracted holder and last integrator |
+| holder phase margin, slow mode (deg) | at least 60 | 87.7 | 88.1 | 89.7 | 88.2 | 87.0 | 27.0 | transistors, extracted holder and last integrator |
+| holder phase margin, settling mode (deg) | at least 60 | 66.4 | 67.3 | 66.6 | 70.8 | 63.3 | 3.3 | transistors, extracted holder and last integrator |
+| baseline shift, 100 pulses of 5 fC at 100 kHz (mV) | at most 25 | 2.9 | 4.0 | 2.0 | 6.2 | 0.9 | 18.8 | transistors |
+| undershoot after an isolated 5 fC pulse (mV) | at most 2 | 13.4 | 8.8 | 16.2 | 8.8 | 20.4 | missed | transistors |
+| lowest baseline between the pulses of that train (mV) | at most 25 | 15.7 | 11.8 | 18.0 | 13.6 | 20.9 | 4.1 | transistors |
+| return within 3 mV after a leakage step from 4 to 8 nA (us) | at most 150 | 24.4 | 40.8 | 16.7 | 40.2 | 14.9 | 109.2 | transistors |
+| start-up after a supply ramp (us) | at most 20 | 8.12 | 8.11 | 8.11 | 8.11 | 8.12 | 11.88 | transistors |
+| preamplifier phase margin (deg) | at least 60 | 107.8 | 107.8 | 107.0 | 110.3 | 105.7 | 45.7 | transistors |
+| worst shaper stage phase margin (deg) | at least 60 | 89.4 | 93.3 | 82.2 | 87.8 | 87.8 | 22.2 | transistors |
 | count errors, whole channel with hc_ctrl | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors and logic |
-| active power (mW) | at most 0.8 at tt | 0.730 | | | | | 0.070 | transistors |
-| power-down supply current (uA) | at most 2 at tt | 0.091 | | | | | 1.91 | transistors |
-| hand-back error at 10 us, worst of 30 mismatch samples (mV) | at most 3 | 0.91 | 1.53 | 1.29 | | | 1.47 | transistors, extracted holder and last integrator |
-| model peak against the transistors at 5 fC (%) | at most 5 | 0.47 | 1.28 | 0.32 | 2.15 | 0.46 | 2.85 | model and transistors |
-| threshold scan ENC against .noise ENC (%) | at most 15 | 3.6 | 5.7 | 1.7 | 2.6 | 5.9 | 9.1 | model |
-| counts lost, 100 kHz Poisson rate of 5 fC hits (%) | stretch, at most 10 | 9.75 | 12.0 | 8.75 | 13.25 | 8.25 | missed | model |
+| active power (mW) | at most 0.8 at tt | 0.730 | 0.483 | 0.924 | 0.559 | 0.957 | 0.070 | transistors |
+| power-down supply current (uA) | at most 2 at tt | 0.095 | 0.006 | 2.65 | 0.37 | 0.065 | 1.91 | transistors |
+| wake-up under mismatch, worst of 30 samples (us) | at most 10 | 7.17 | 7.17 | | 7.22 | | 2.78 | transistors, extracted holder and last integrator |
+| model peak against the transistors at 5 fC (%) | at most 5 | 1.00 | 1.65 | 1.28 | 3.01 | 0.14 | 1.99 | model and transistors |
+| threshold scan ENC against .noise ENC (%) | at most 15 | 4.3 | 5.0 | 0.2 | 0.7 | 3.5 | 10.0 | model |
+| counts lost, 100 kHz Poisson rate of 5 fC hits (%) | stretch, at most 10 | 9.75 | 11.75 | 8.75 | 13.25 | 8.25 | missed | model |
 | threshold spread after trim, low / high (mV sigma, 30 samples) | stretch, at most 2 | 0.57 / 0.67 | | | | | 1.33 | transistors |
 
-ENC is an estimate from .noise with the detector's shot noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The count loss misses its stretch limit at the slow corners, where the pulse is longest. The start-up figure is the slower of a 10 us and a 100 us supply ramp, from the ramp's end, with rst_n held low until 1 us after it.
+ENC is an estimate from .noise with the detector's shot noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The count loss misses its stretch limit at the slow corners, where the pulse is longest. The start-up figure is the slower of a 10 us and a 100 us supply ramp, from the ramp's end, with rst_n held low until 1 us after it. Active power and power-down current are judged at tt; the other corners' figures come from `signoff sim signoff/hoardcount.toml power` at each corner on 2026-12-23, and the power-down current grows to 2.65 uA at fast_hot with the leakage of 105 C. The undershoot, the lowest baseline and the leakage step are rows of the project's own; the undershoot is missed and stands in the pending list.
 
 ## Mismatch
 
@@ -113,11 +116,12 @@ Every mismatch run uses 30 fixed-seed samples of the kit's local mismatch.
 
 | run | corners | result | source |
 |---|---|---|---|
-| hand-back error at 10 us (row wakeup_mismatch) | tt, slow_cold, fast_hot | at most 0.91, 1.53 and 1.29 mV, every sample with QUIET high at the settling equilibrium | sign-off run, handback bench, extracted holder |
+| quiet wake-up from power-down with hc_ctrl (row wakeup_mismatch) | tt, slow_cold, slow_hot | every sample within 3 mV by 7.22 us, at most 2.5 mV from its equilibrium at 10 us | sign-off run, wakeup_quiet bench, extracted holder and last integrator |
+| the same at the fast corners | fast_hot, fast_cold | see doc/wakeup_mismatch.md | `make wakeup-mismatch` |
 | threshold spread after trim, trimmed at 27 C | tt | 0.57 mV (low) and 0.67 mV (high) sigma | sign-off run, trim bench |
 | the same codes read at -40 and 105 C | tt models | at most 0.81 mV (low) and 1.18 mV (high) sigma | `make trim-temperature` |
 | peak gain | fast_cold | 45.8 to 46.7 mV/fC, sigma 0.24 | `make gain-mismatch`, schematic |
-| holder offset in the settling mode and QUIET window | tt, slow_cold, fast_hot | offset sigma 3.0 to 3.2 mV, at least 14 mV from the settling level to a window edge | `make quiet-window`, schematic holder |
+| holder offset in the settling mode and QUIET window | tt, slow_cold, fast_hot | offset sigma 3.0 to 3.2 mV, at least 14 mV from the settling level to a window edge | `make quiet-window`, schematic holder before its error pair was widened, not rerun since |
 
 ## Thresholds and trim
 
@@ -145,14 +149,14 @@ hc_chain is a continuous-time Verilog-A model of the chain from the injected cha
 
 | figure | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| model gain at 5 fC (mV/fC) | 41.24 | 37.99 | 44.85 | 36.74 | 46.42 |
-| transistor chain gain at 5 fC (mV/fC) | 41.05 | 37.51 | 44.71 | 35.96 | 46.63 |
-| model peak against the transistors (%) | 0.47 | 1.28 | 0.32 | 2.15 | 0.46 |
-| ENC from the threshold scan on the model (e) | 225 | 228 | 228 | 257 | 202 |
-| ENC from .noise on the schematic (e) | 217 | 215 | 224 | 251 | 190 |
-| counts lost, 100 kHz Poisson train of 400 hits of 5 fC (%) | 9.75 | 12.0 | 8.75 | 13.25 | 8.25 |
+| model gain at 5 fC (mV/fC) | 41.42 | 38.16 | 45.13 | 37.06 | 46.59 |
+| transistor chain gain at 5 fC (mV/fC) | 41.01 | 37.54 | 44.57 | 35.98 | 46.52 |
+| model peak against the transistors (%) | 1.00 | 1.65 | 1.28 | 3.01 | 0.14 |
+| ENC from the threshold scan on the model (e) | 228 | 228 | 227 | 256 | 198 |
+| ENC from .noise on the schematic (e) | 219 | 217 | 227 | 254 | 192 |
+| counts lost, 100 kHz Poisson train of 400 hits of 5 fC (%) | 9.75 | 11.75 | 8.75 | 13.25 | 8.25 |
 
-The figures come from the agreement and model benches of the sign-off run. The model's equations, parameters and limits are in the chain model reference (`doc/model.md`).
+The figures come from the agreement and model benches of the sign-off run of 2026-12-23. The model's equations, parameters and limits are in the chain model reference (`doc/model.md`).
 
 ## Logic implementation
 
@@ -170,7 +174,7 @@ The flow stops after detailed routing and fill, so the routing violations are th
 
 | part | area | source |
 |---|---|---|
-| hc_holder | 152.4 x 204.4 um (0.031 mm2) | drawn, passes DRC and LVS |
+| hc_holder | 152.4 x 208.8 um (0.032 mm2) | drawn, passes DRC and LVS |
 | hc_rc_out | 65.7 x 109.1 um (0.007 mm2) | drawn, passes DRC and LVS |
 | analog channel | 0.112 mm2 | estimate: the drawn blocks, and the others from their device footprint scaled by the drawn blocks' ratio of area to footprint (`doc/area.md`, made by `doc/area.py`) |
 | hc_ctrl | 6483 um2 of standard cells, in a 157.4 x 157.4 um die | routed by the stock OpenROAD flow (flow bench) |
