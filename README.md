@@ -88,7 +88,7 @@ The clean-clone run of `.ci/run` on 2026-12-23 that made these figures took 30 m
 - `doc/architecture.md`: the design as built and its changes from the reviewed plan.
 - `doc/design_review.rst`: the review cases of the plan and of the first cut, and the run that covers each.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
-- `doc/noise.md`, `doc/quiet_window.md`, `doc/trim_temperature.md`, `doc/gain_mismatch.md`, `doc/crossings.md`, `doc/trip_sweep.md`, `doc/levels.md`, `doc/device.md`, `doc/leakage.md`: the noise method and the recorded sweeps.
+- `doc/wakeup_mismatch.md`, `doc/leakage.md`, `doc/noise.md`, `doc/quiet_window.md`, `doc/trim_temperature.md`, `doc/gain_mismatch.md`, `doc/crossings.md`, `doc/trip_sweep.md`, `doc/levels.md`, `doc/device.md`, `doc/leakage.md`: the noise method and the recorded sweeps.
 - `doc/datasheet.md`: the channel's pins, modes, figures at every corner, area and main curves.
 - `doc/model.md`: the chain model's equations, parameters, benches and limits.
 - `doc/flow.md`: hc_ctrl's constraints and its run through the OpenROAD flow.

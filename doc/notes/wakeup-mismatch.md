@@ -20,4 +20,4 @@ A first try with the precharge capacitor alone made the wake-up worse (8.8 us fa
 
 ## Result
 
-With the three changes, 8 samples at each of tt, slow_cold and slow_hot on the schematic of hc_holder (`signoff sim signoff/hoardcount.toml wakeup_quiet --schematic --samples 8`) all met 10 us, from 3.9 to 7.4 us, with AOUT 2.2 mV or less from the slow loop's equilibrium at 10 us. The mode shift spreads from -0.9 to 3.6 mV (sigma 1.1 mV), more than with the narrow pair, because the mirror's mismatch is now referred to the input differently in the two modes. The hand-back step is -0.4 to -2.3 mV and partly cancels it. The record of the whole row on the extracted core is in the wake-up under mismatch record of the project.
+With the three changes, 8 samples at each of tt, slow_cold and slow_hot on the schematic of hc_holder (`signoff sim signoff/hoardcount.toml wakeup_quiet --schematic --samples 8`) all met 10 us, from 3.9 to 7.4 us, with AOUT 2.2 mV or less from the slow loop's equilibrium at 10 us. The mode shift spreads from -0.9 to 3.6 mV (sigma 1.1 mV), more than with the narrow pair, because the mirror's mismatch is now referred to the input differently in the two modes. The hand-back step is -0.4 to -2.3 mV and partly cancels it. On the extracted core, with the hand-back capacitor at 12 fF, all 90 samples of the row met 10 us in the sign-off run (7.16 to 7.22 us, at most 2.5 mV from the equilibrium at 10 us). The same 30 samples at the fast corners met at fast_cold but missed once at fast_hot (sample 23, 10.20 us, 3.15 mV at 10 us). At fast_hot the slow loop's DC gain is only 28 dB, because of the leakage at 105 C, so the two modes settle 0.7 to 9.3 mV apart there (sigma 1.8 mV), and the hand-back step is -3.2 to -4.2 mV, the largest of the corners. The record of the five corners is the wake-up under mismatch record of the project (doc/wakeup_mismatch.md).
