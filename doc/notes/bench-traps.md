@@ -10,5 +10,4 @@
 | count bench stopped at slow_hot: "the hit at 58 us peaks within the guard band" | after the wake-up the train of hits walks the slow loop's baseline down by up to 20 mV at slow_hot, so a hit placed 20 mV above VTHH from the calibration peaked 2 mV above it | the window run's grazing hits are placed 30 mV from each threshold; the expected count is still judged from the measured peak |
 | count bench stopped at slow_hot: "graze: the hit at 24 us peaks within the guard band" | the hits were moved from 6 to 4 us apart to shorten the runs, and the heavier train walked the slow loop's baseline down by 25 mV over five hits | the hits stay 6 us apart; reltol 1e-3 was kept. A calibration with its two pulses 8 us apart read the gain 1.1 % low for the same reason, so they stay 20 us apart |
 | stability bench refused every mismatch sample: "bench copy of the rc1 break resistor differs from the circuit by more than 2 %" | the bench took the break resistance from its own copy of the 200 Ohm rppd, which draws its own mismatch, and required the circuit's resistor to match it within 2 % | the return ratio uses the resistance measured across the break, and the copy only has to agree within 25 % |
-
-When hc_holder gained its PRST port, the holder testbench of the model's block runs (benches/tb/model_holder.sp) still instanced the old port list, so the agreement and model benches failed at every corner in the first clean-clone run, and with them the model's rows and the preamplifier feedback fault. Every instance of a changed cell is found with `grep -rn 'hc_holder$' benches` before a run; the testbench now ties PRST low.
+| agreement and model benches failed at every corner, and with them the model's rows and the feedback-capacitor fault | hc_holder gained a PRST port, and the holder testbench of the model's block runs still instanced the old port list | the testbench ties PRST low; every instance of a changed cell is searched in benches/ before a run |
