@@ -304,6 +304,7 @@ Lesser cases of the same review:
 - The handback bench read its error 2.5 us after its own FAST fall. It now drops FAST at 7.2 us after the enable edge, where the quiet wake-up drops it, and reads AOUT at 10 us (handback at five corners, row handback_nominal).
 - Gain, undershoot and wake-up at detector leakage of 0, 1, 4 and 10 nA at tt, slow_cold and fast_hot are recorded by make leakage (doc/leakage.md), which also prints Mf's source-drain voltage.
 - Power-down current is given at the five corners in the datasheet, from the power bench; the row stays at tt.
+- The power bench runs no logic, so its power-down figure holds with clk stopped. The datasheet states when clk may stop, and its comparison with the prototype gives the holder margins of the sign-off run.
 - The datasheet says that the counter clears on rst_n alone, and doc/architecture.md states the slow loop's undershoot as the runs show it.
 - make takes PDK_ROOT and FLOW_HOME from the environment and falls back to the machine's paths, as .ci/run does.
 - d_cosim lowercases its .vvp path, so a clone under a path with capitals could not run the logic. The benches copy the .vvp into each run folder and name it there; tests/test_logic_path.py runs a co-simulation deck from a folder whose name holds capitals.

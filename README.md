@@ -29,7 +29,7 @@ All figures below come from the sign-off run `signoff run signoff/hoardcount.tom
 | holder phase margin, settling mode (deg), extracted core | at least 60 | 66.4 | 67.3 | 66.6 | 70.8 | 63.3 | holder_loop |
 | baseline shift, 100 pulses of 5 fC at 100 kHz (mV) | at most 25 | 2.9 | 4.0 | 2.0 | 6.2 | 0.9 | pileup |
 | active power (mW) | at most 0.8 at tt | 0.730 | | | | | power |
-| power-down current (uA) | at most 2 at tt | 0.095 | | | | | power |
+| power-down current, clk stopped, hc_ctrl not included (uA) | at most 2 at tt | 0.095 | | | | | power |
 | count errors, whole channel with hc_ctrl | 0 | 0 | 0 | 0 | 0 | 0 | count |
 | hand-back error at 10 us without mismatch (mV), extracted core, own row | at most 3 | 0.56 | 0.33 | 0.55 | 0.79 | 0.09 | handback |
 | preamplifier phase margin (deg) | at least 60 | 107.8 | 107.8 | 107.0 | 110.3 | 105.7 | stability |

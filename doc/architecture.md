@@ -68,7 +68,7 @@ The last integrator's pole is at 1.1 MHz at tt and the settling mode sits at abo
 
 ## Modes and wake-up
 
-In power-down (EN = 0) every bias current is off, IBIAS is opened, CH is held at VBL, the preamplifier output is pulled to VDD, and hc_ctrl holds PRST and FAST at 1 and keeps the counter. rst_n of hc_ctrl must stay low until VDD is in range; PRST and FAST are 1 in reset.
+In power-down (EN = 0) every bias current is off, IBIAS is opened, CH is held at VBL, the preamplifier output is pulled to VDD, and hc_ctrl holds PRST and FAST at 1 and keeps the counter from the third rising clk edge after EN falls. clk may be stopped from that edge until the enable edge, and runs from the enable edge, because hc_ctrl samples EN only on clock edges. rst_n of hc_ctrl must stay low until VDD is in range; PRST and FAST are 1 in reset.
 
 | time after the synchronised EN and BIASOK (go) | event |
 |---|---|
@@ -95,7 +95,7 @@ A window hit is a HITL pulse during which HITH never rose. HITL and HITH each se
 | ENC (e) | 270 on the schematic at every corner | 300 |
 | hand-back shift | 1 mV sigma | wake-up within 3 mV at 10 us |
 | active power (mW) | 0.75 at tt | 0.8 at tt |
-| power-down current (uA) | 0.2 at tt | 2 at tt |
+| power-down current, clk stopped, hc_ctrl not included (uA) | 0.2 at tt | 2 at tt |
 
 The figures of the sign-off run are in the README.
 

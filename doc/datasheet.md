@@ -1,6 +1,6 @@
 # hoardcount datasheet
 
-hoardcount is one photon-counting channel for a pixel of a CZT detector, on IHP SG13G2 with sg13_lv transistors, cap_cmim and rppd. A charge amplifier with PMOS feedback and mirrored pole-zero cancellation, a CR-RC3 shaper peaking near 500 ns and a two-speed baseline holder give a pulse on a held baseline. Two comparators with hysteresis and 3-bit trims form an energy window, and the logic block hc_ctrl counts window hits in a 16-bit counter. The channel is powered only while it is needed: from the enable edge it wakes to a baseline within 3 mV of its final value in at most 7.3 us, and it draws 0.09 uA in power-down.
+hoardcount is one photon-counting channel for a pixel of a CZT detector, on IHP SG13G2 with sg13_lv transistors, cap_cmim and rppd. A charge amplifier with PMOS feedback and mirrored pole-zero cancellation, a CR-RC3 shaper peaking near 500 ns and a two-speed baseline holder give a pulse on a held baseline. Two comparators with hysteresis and 3-bit trims form an energy window, and the logic block hc_ctrl counts window hits in a 16-bit counter. The channel is powered only while it is needed: from the enable edge it wakes to a baseline within 3 mV of its final value in at most 7.3 us, and in power-down, with its clock stopped, its analog blocks draw 0.095 uA.
 
 ```
  IN ─┬─[hc_csa: Cf, Mf]──[Mpz, Cpz]──[hc_cr]──[hc_rc]──[hc_rc]──[hc_rc_out]──┬── AOUT
@@ -33,7 +33,7 @@ Every figure below names its source. Transistor figures come from the sign-off r
 | bias current IBIAS | 5 uA sourced into the pin, opened by the channel in power-down |
 | baseline reference VBL | 0.30 V through 10 kOhm |
 | thresholds VTHL, VTHH | VBL + 10 to 450 mV through 10 kOhm |
-| clock | 20 MHz into hc_ctrl |
+| clock | 20 MHz into hc_ctrl from the enable edge; may be stopped in power-down, from the third rising edge after EN falls until the enable edge |
 
 ## Pins
 
@@ -48,7 +48,8 @@ Every figure below names its source. Transistor figures come from the sign-off r
 | EN | in | CMOS | 1 = active, 0 = power-down |
 | AOUT | out | VBL, up to VBL + 0.47 V at 10 fC | shaper output, for probing |
 | HITL, HITH | out | CMOS | comparator outputs, 1 while AOUT is above the threshold |
-| clk, rst_n | in | CMOS | hc_ctrl clock and asynchronous reset, with rst_n low until VDD is in range |
+| clk | in | CMOS | hc_ctrl clock, 20 MHz, stopped only in power-down as the operating conditions allow |
+| rst_n | in | CMOS | hc_ctrl asynchronous reset, low until VDD is in range |
 | READY | out | CMOS | 1 once the wake-up has ended and window hits are counted |
 | STATUS[1:0] | out | CMOS | bias never came (bit 1), wake-up timed out (bit 0) |
 | COUNT[15:0] | out | CMOS | window hits, saturating at 65535, kept through power-down |
@@ -59,7 +60,7 @@ FAST, PRST, QUIET and BIASOK connect hc_ctrl with the analog blocks inside the c
 
 | mode | EN | hc_ctrl | analog blocks | supply |
 |---|---|---|---|---|
-| power-down | 0 | PRST and FAST at 1, READY 0, STATUS cleared, COUNT kept | every bias current off, IBIAS opened, the holder capacitor held at VBL, the preamplifier output pulled to VDD | 0.091 uA at tt |
+| power-down | 0 | from the third rising clk edge after EN falls: PRST and FAST at 1, READY 0, STATUS cleared, COUNT kept | every bias current off, IBIAS opened, the holder capacitor held at VBL, the preamplifier output pulled to VDD | 0.095 uA at tt with clk stopped, hc_ctrl not included |
 | wake-up | 1 | runs the sequence below from the clock | preamplifier reset, then the holder in its settling mode | |
 | counting | 1 | READY at 1, counts a HITL pulse during which HITH never rose | holder in its slow loop | 0.730 mW at tt |
 | time-out | 1 | FAST falls 20 us after the synchronised enable even if QUIET never held, STATUS[0] set, counting as above | holder in its slow loop | as counting |
@@ -101,14 +102,14 @@ Margin is the least distance to the limit over the corners judged. Phase margins
 | worst shaper stage phase margin (deg) | at least 60 | 89.4 | 93.3 | 82.2 | 87.8 | 87.8 | 22.2 | transistors |
 | count errors, whole channel with hc_ctrl | 0 | 0 | 0 | 0 | 0 | 0 | 0 | transistors and logic |
 | active power (mW) | at most 0.8 at tt | 0.730 | 0.483 | 0.924 | 0.559 | 0.957 | 0.070 | transistors |
-| power-down supply current (uA) | at most 2 at tt | 0.095 | 0.006 | 2.65 | 0.37 | 0.065 | 1.91 | transistors |
+| power-down supply current, clk stopped, hc_ctrl not included (uA) | at most 2 at tt | 0.095 | 0.006 | 2.65 | 0.37 | 0.065 | 1.91 | transistors |
 | wake-up under mismatch, worst of 30 samples (us) | at most 10 | 7.17 | 7.17 | | 7.22 | | 2.78 | transistors, extracted holder and last integrator |
 | model peak against the transistors at 5 fC (%) | at most 5 | 1.00 | 1.65 | 1.28 | 3.01 | 0.14 | 1.99 | model and transistors |
 | threshold scan ENC against .noise ENC (%) | at most 15 | 4.3 | 5.0 | 0.2 | 0.7 | 3.5 | 10.0 | model |
 | counts lost, 100 kHz Poisson rate of 5 fC hits (%) | stretch, at most 10 | 9.75 | 11.75 | 8.75 | 13.25 | 8.25 | missed | model |
 | threshold spread after trim, low / high (mV sigma, 30 samples) | stretch, at most 2 | 0.57 / 0.67 | | | | | 1.33 | transistors |
 
-ENC is an estimate from .noise with the detector's shot noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The count loss misses its stretch limit at the slow corners, where the pulse is longest. The start-up figure is the slower of a 10 us and a 100 us supply ramp, from the ramp's end, with rst_n held low until 1 us after it. Active power and power-down current are judged at tt; the other corners' figures come from `signoff sim signoff/hoardcount.toml power` at each corner on 2026-12-23, and the power-down current grows to 2.65 uA at fast_hot with the leakage of 105 C. The undershoot, the lowest baseline and the leakage step are rows of the project's own; the undershoot is missed and stands in the pending list.
+ENC is an estimate from .noise with the detector's shot noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The count loss misses its stretch limit at the slow corners, where the pulse is longest. The start-up figure is the slower of a 10 us and a 100 us supply ramp, from the ramp's end, with rst_n held low until 1 us after it. Active power and power-down current are judged at tt; the other corners' figures come from `signoff sim signoff/hoardcount.toml power` at each corner on 2026-12-23, and the power-down current grows to 2.65 uA at fast_hot with the leakage of 105 C. The power bench drives EN, PRST and FAST from sources and runs no logic, so its power-down figures are those of the analog blocks and the bench's bias source, which hold with clk stopped; hc_ctrl's own current is not in them. With clk running in power-down, hc_ctrl's flops stay clocked at 20 MHz, and its clock power exceeds the 2 uA limit. The undershoot, the lowest baseline and the leakage step are rows of the project's own; the undershoot is missed and stands in the pending list.
 
 ## Mismatch
 
@@ -215,6 +216,6 @@ The 32-channel prototype described in "Test of a 32-Channel Prototype ASIC for P
 |---|---|---|---|
 | gain | 396 mV/fC measured at its highest gain setting (400 designed) | 35.9 to 46.7 mV/fC over five corners | 0.25 um CMOS (Table I) at 2.5 V with four gain settings, where hoardcount has one gain sized for a 1.2 V swing |
 | ENC | 362 e measured from S-curves (200 designed) | 190 to 251 e on the schematic from .noise, 202 to 257 e from the model's threshold scan | the prototype's figure includes the oscillation of its baseline holder, while hoardcount's is a simulation of one channel without coupling from neighbours |
-| power per channel | 1.04 mW measured, with the bias circuits (1 mW designed) | 0.730 mW at tt, with the bias block | hoardcount powers the channel only while a part is under the detector, and draws 0.09 uA in power-down |
+| power per channel | 1.04 mW measured, with the bias circuits (1 mW designed) | 0.730 mW at tt, with the bias block | hoardcount powers the channel only while a part is under the detector; in power-down, with clk stopped, its analog blocks draw 0.095 uA |
 | threshold spread after trim | at most 16.29 mV after 3-bit trim, across channels | 0.57 and 0.67 mV sigma over 30 mismatch samples | the prototype's figure is the largest variance across its channels after gain and threshold compensation, while hoardcount's is local mismatch of one channel's comparators at one corner, thresholds from the bench |
-| baseline holder stability | oscillation of the holder named as the main cause of the missed noise target | slow loop 86.9 to 88.1 deg, settling mode 78.0 to 82.1 deg of phase margin at five corners, extracted | the prototype has one holder mode, and hoardcount's two modes are judged separately |
+| baseline holder stability | oscillation of the holder named as the main cause of the missed noise target | slow loop 87.0 to 89.7 deg, settling mode 63.3 to 70.8 deg of phase margin at five corners, extracted, so the settling mode clears the 60 deg row by 3.3 deg at fast_cold | the prototype has one holder mode, and hoardcount's two modes are judged separately |

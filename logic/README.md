@@ -6,7 +6,7 @@ hc_ctrl is the control logic of the channel. It runs the wake-up sequence from t
 
 | port | direction | width | function |
 |---|---|---|---|
-| clk | in | 1 | 20 MHz clock (50 ns period) |
+| clk | in | 1 | 20 MHz clock (50 ns period); may be stopped from the third rising edge after en falls until en rises |
 | rst_n | in | 1 | asynchronous reset, active low; held low by the bench's power-on reset until the supply is in range |
 | en | in | 1 | channel enable, synchronised by two flops |
 | biasok | in | 1 | bias reference is up, synchronised by two flops |
@@ -20,6 +20,8 @@ hc_ctrl is the control logic of the channel. It runs the wake-up sequence from t
 | count | out | 16 | window hits, saturating at 65535 |
 
 Every output except fast is a flop clocked on the rising edge of clk. fast is the AND of a flop and the raw quiet input once the settling freeze is armed (see below), so it can change between clock edges. The counter keeps its value through power-down and is cleared only by rst_n.
+
+en is sampled only on rising clock edges. prst and fast rise, ready falls and status clears on the third rising edge after en falls, and only then may clk stop. It must run again from the rising edge of en, because the wake-up sequence counts clock edges from it. A clock stopped together with en leaves prst and fast low through power-down and the next wake-up without its sequence.
 
 | status bit | name | set when | cleared |
 |---|---|---|---|
